@@ -1,0 +1,5 @@
+`timescale 1ns/10ps
+`celldefine
+module crow8_tap ();
+endmodule
+`endcelldefine

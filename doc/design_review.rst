@@ -1,0 +1,199 @@
+Design review
+=============
+
+The table below keeps the findings DR1 to DR10 of *Design review of the
+crow8 plan* and shows what covers each of them in the project. Every fix is
+part of the plan in *crow8 architecture*. At this point the project builds the
+template, crow8_inv_1, crow8_tap, crow8_fill_1 and crow8_fill_2, and the
+sign-off run (``signoff run signoff/crow8.toml``) judges them with its drc,
+abutment, lvs, pex, lef and original checks. A finding whose covering part
+does not exist yet is marked not built yet, with the part that will cover it.
+
+.. list-table:: Findings of the plan's design review
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The pSD band ends at the top edge of the cell and signoff checks each
+       cell alone. A PMOS that fills the free height then has its gate too
+       close to the pSD edge (pSD.i, pSD.c). The NMOS has less room than the
+       free height once NW.d, Gat.c and half of Gat.b are kept. The tap's
+       ptap pSD comes close to NMOS gates of the flipped row below (pSD.j).
+     - high
+     - Gate windows for both device types, with two fingers for wider
+       devices, edge clearances on all four sides, and clearances for the
+       tap's ptap pSD and ntap. The values are given in the Template chapter.
+     - signoff's drc on each cell, and its abutment check on every pair and
+       flip of the row cells. The template deck's flipped-row array is not
+       built yet.
+   * - DR2
+     - ``tapcell`` places the first inner tap one tap distance into each row
+       and alternates rows, so a cell at the left edge of the core is out of
+       reach of any tap and LU.b fails in the routed block. Flipped rows get
+       no tap at all unless the tap's LEF allows SYMMETRY X.
+     - high
+     - crow8_tap is also the endcap at both ends of every row, and every
+       cell's LEF has SYMMETRY X Y.
+     - Not built yet: the routed block (signoff routed) and the template
+       deck's tap-reach rule. Every cell LEF already carries SYMMETRY X Y.
+   * - DR3
+     - In a plain DC sweep a node fed through a lone pass device carries no
+       load, so subthreshold conduction brings it close to its rail. A fixed
+       line then calls such a node full while tdrop.tcl calls it weak, as
+       with the inverted sum of the 15T adder at the slow corner.
+       crow8_dcarry_1 shows hysteresis in a plain sweep.
+     - high
+     - Each judged node is loaded in turn by a test current towards the
+       opposite rail, which the QA kit chapter states. State-holding cells
+       are swept after a transient sequence has set their state.
+     - Not built yet: the DC agreement run on all 11 cells, and unit tests
+       with a strong, a weak and a floating node.
+   * - DR4
+     - qa.tcl exited non-zero on any flagged node, although crow8_xor2gdi_1
+       and crow8_fa15_1 have weak nodes by design and crow8_dcarry_1 and
+       crow8_tie hold state in loops. The fault check for the cut carry gate
+       then failed on the clean copy as well and could not count, and
+       ``make qa`` stopped CI.
+     - high
+     - ``--node`` limits a verdict to one node. The library's verdicts are
+       written to reports/qa_verdicts.csv, a generated file that signoff's
+       [[rebuilt]] holds equal to a fresh run. tdrop.tcl judges
+       state-holding cells over a sequence.
+     - Not built yet: the [[fault]] entry for the cut transmission gate in
+       crow8_fa15_1, and [[rebuilt]] of the verdict file.
+   * - DR5
+     - The weak low of the 5T XOR stays above the 20% point for a long time
+       at the typical corner, so neither the characteriser nor signoff's
+       arcs can measure its fall slew.
+     - high
+     - crow8_xor2gdi_1 has its own Liberty file per corner, with slew
+       thresholds that its swing crosses, tried first with
+       ``signoff run --only models``. If signoff cannot measure the cell, a
+       'tool:' row in the pending list names the project's own bench that
+       stands in.
+     - Not built yet: signoff's arcs on crow8_xor2gdi_1.
+   * - DR6
+     - After an input edge of crow8_fa15_1 with A = B = 0, the supply current
+       decays over hundreds of nanoseconds towards a DC value far below it.
+       Leakage and energy taken from a transient window therefore depend on
+       the window by more than signoff's arcs allow.
+     - high
+     - Leakage is an operating point in every input state, and energy is
+       taken over a stated window. Both are matched once against the decks
+       that signoff writes.
+     - Not built yet: signoff's arcs, and one hand comparison of leakage and
+       energy for each kind of cell.
+   * - DR7
+     - A pin that passes through a transmission gate or a GDI cell charges
+       the output load. Its pin capacitance then depends on that load, and
+       the internal energy left after the load's CV² is subtracted can turn
+       negative.
+     - medium
+     - Pin capacitance has its own run at signoff's load. The load's energy
+       is subtracted only where the supplies deliver it.
+     - Not built yet: signoff's arcs, and a hand sum of gate and diffusion
+       capacitance for one pin.
+   * - DR8
+     - The charge-sharing ratio overstates the real drop, because the
+       evaluate NMOS cuts off near VDD - Vt and the rising input couples
+       charge back. A limit found from a lowered start voltage is therefore
+       too low, and a case just past it stays a miss.
+     - medium
+     - The limit is derived in ratio units from a capacitor swept on the
+       shared node in the droop transient, with capacitances read with the
+       shared node at 0 V.
+     - Not built yet: the droop agreement run, and tests just below and just
+       past the limit.
+   * - DR9
+     - The kit's platform tracks and the zero offset of the technology LEF
+       miss the template grid. Every pin is then off the router's tracks, and
+       a Metal2 wire from an off-track pin blocks two tracks.
+     - medium
+     - The block's platform has its own make_tracks.tcl on the template
+       grid, with the core origin on the site grid.
+     - Not built yet: the routed block (signoff routed) and the router's
+       violation count in the block report.
+   * - DR10
+     - The characterisation budget rests on the time step. A coarse step
+       moves delays by about half of what signoff's arcs allow, and a fine
+       step does not fit the CI budget.
+     - medium
+     - The characteriser uses a fixed maximum time step between the two,
+       and one table point of each cell is compared with a run at 1 ps.
+     - Not built yet: the characteriser's test, and the CI time that
+       .ci/run prints.
+
+Cases from the second review
+----------------------------
+
+The cases below come from a second reading of the plan. Nothing was simulated
+for them. Each rule is added to the description of the part it touches, and
+each case stays on the pending list under its key until that part is built
+and the rule is covered.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Rule
+     - State
+   * - plan:review:dcarry_timing
+     - crow8_dcarry_1 is modelled as combinational logic,
+       CO = CLK & maj(A, B, CI). Once the node has discharged in evaluate
+       (CLK = 1, A = B = 1, CI = 0, so CO = 1), a falling A makes the
+       function and the Verilog model give CO = 0 while the circuit keeps
+       CO = 1 until CLK falls. No timing check forbids that late fall, so it
+       passes STA and gate-level simulation, and synthesis could map
+       d & maj(a, b, c) onto the cell with data on CLK.
+     - high
+     - The Liberty file marks crow8_dcarry_1 dont_use. Falling A, B and CI
+       carry a non-sequential setup check to CLK rising and a non-sequential
+       hold check to CLK falling. The Verilog model holds CO high until CLK
+       falls.
+     - Not built yet, because crow8_dcarry_1 and the characteriser do not
+       exist.
+   * - plan:review:fa15_carry_chain
+     - The carry of crow8_fa15_1 is CI or A passed through a transmission
+       gate with no restoring stage. In the 4-bit ripple adder with A and B
+       different in every bit, the carry-in driver drives four gates in
+       series, and the Elmore delay to the last CO is at least four times
+       that of one gate into the same load. Liberty gives each cell an ideal
+       input ramp and a fixed CI capacitance, so STA charges the last load
+       through one gate only and reports a quarter of the delay or less.
+     - high
+     - In a block, each CO reaches the next pass-gate input only through
+       crow8_buf_1. CO's max_capacitance is the load at which pin
+       capacitance is taken. The STA delay of one routed carry path is
+       compared with ngspice.
+     - Not built yet, because crow8_fa15_1, crow8_buf_1 and the
+       characteriser do not exist.
+   * - plan:review:chargeshare_limit
+     - The charge-sharing limit is fitted to the keeper and output inverter
+       of crow8_dcarry_1 and then applied to users' cells. A user's domino
+       cell with a weaker keeper and an output inverter skewed towards a
+       strong PMOS can sit just below the limit and still lose its output.
+     - high
+     - The limit of each handed cell is derived by the same swept-capacitor
+       run with that cell's own keeper and inverter. A domino cell of that
+       kind is added to the droop agreement.
+     - Not built yet, because crow8_dcarry_1 and the charge-sharing check do
+       not exist.
+   * - plan:review:min_delay_arcs
+     - A multi-state arc that keeps only its slowest side state makes minimum
+       delays, and so hold checks, optimistic. In crow8_fa15_1 the arc from A
+       to CO rising runs through the XOR and its inverter when B = 1 and
+       CI = 0, but through one transmission gate when B = 0 and CI = 1.
+     - medium
+     - The characteriser writes one timing arc per side state, each with its
+       own ``when``, from the decks already planned, so STA has both the
+       least and the greatest delay.
+     - Not built yet, because crow8_fa15_1, crow8_dcarry_1 and the
+       characteriser do not exist.
