@@ -1,5 +1,7 @@
 CELLS := crow8_inv_1 crow8_tap crow8_fill_1 crow8_fill_2
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 # the machine may set PDK for another kit; every tool here reads the IHP kit
 PDK := ihp-sg13g2
 export PDK_ROOT PDK

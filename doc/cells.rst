@@ -87,13 +87,13 @@ sg13g2_inv_1.
      - L (um)
      - Fingers
      - Role
-   * - M1
+   * - MN
      - sg13_lv_nmos
      - 0.74
      - 0.13
      - 1
      - pulls Y low when A is high
-   * - M2
+   * - MP
      - sg13_lv_pmos
      - 1.12
      - 0.13
@@ -130,12 +130,12 @@ gives. LVS takes both ties as wires. The tap has no signal pins.
      - Model
      - Connects
      - Role
-   * - ntap
-     - ntap1
+   * - Rwell
+     - ntap1, 0.54 x 0.64 um
      - NWell to VDD
      - biases the NWell, and so every PMOS bulk of the row, at VDD
-   * - ptap
-     - ptap1
+   * - Rsub
+     - ptap1, 0.54 x 0.64 um
      - substrate to VSS
      - biases the substrate, and so every NMOS bulk of the row, at VSS
 

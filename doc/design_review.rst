@@ -197,3 +197,39 @@ and the rule is covered.
        least and the greatest delay.
      - Not built yet, because crow8_fa15_1, crow8_dcarry_1 and the
        characteriser do not exist.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table:: Findings of the project's runs
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RUN1
+     - The plan drew crow8_tap with no pSD band. The bands of its neighbours
+       then end 0.18 um inside the tap, and where the flipped row above holds
+       a tap one site to the left or right, the two bands meet corner to
+       corner at the shared rail 0.12 um apart, below pSD.b (0.31 um).
+       signoff's abutment check of the first run found it.
+     - high
+     - crow8_tap carries the pSD band too, with an opening around its ntap
+       that keeps pSD.d1 (0.03 um) and 0.31 um of band around it. The
+       Template chapter gives the numbers.
+     - signoff's abutment check on every pair and flip of the row cells.
+   * - RUN2
+     - signoff's specification rows on a cell's height read the bounding box
+       of every drawn layer, 3.81 um for each row cell, because the rails are
+       centred on the row edges and the NWell band runs 0.31 um past the top
+       edge. The outline, which signoff's own lef check and area figure use,
+       is 3.36 um.
+     - medium
+     - None in the design, which keeps the template. The rows stay open in
+       signoff/pending with a reason that begins 'tool:'.
+     - flow/lef.tcl, which refuses a SIZE height other than the row height
+       (tests/lef.test), and signoff's lef check, which holds that SIZE equal
+       to the layout's outline.
