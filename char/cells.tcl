@@ -1,0 +1,12 @@
+# functions in liberty syntax; a cell with no arcs key gets one arc for each input that its outputs depend on
+set char::cells {
+    crow8_inv_1 {
+        pins {A {direction input} Y {direction output function !A}}
+    }
+    crow8_buf_1 {
+        pins {A {direction input} X {direction output function A}}
+    }
+    crow8_tie {
+        pins {HI {direction output function 1} LO {direction output function 0}}
+    }
+}

@@ -1,0 +1,244 @@
+namespace eval char {}
+
+proc char::ports {netlist name} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $name} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$netlist holds no subcircuit $name"
+}
+
+proc char::check_ports {cell name ports} {
+    set expected [concat [dict keys [dict get $cell pins]] VDD VSS]
+    if {[lsort $ports] ne [lsort $expected]} {
+        error "$name has ports [join $ports { }] in its netlist, and [join $expected { }] in char/cells.tcl"
+    }
+}
+
+proc char::number {value} {
+    return [format %.6g $value]
+}
+
+proc char::header {title kit corner netlist} {
+    set models [file join $kit libs.tech ngspice models]
+    set process [dict get $corner process]
+    set lines [list "* $title"]
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerMOShv.lib] mos_$process"
+    lappend lines ".lib [file join $models cornerRES.lib] res_typ"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_typ"
+    lappend lines ".lib [file join $models cornerHBT.lib] hbt_typ"
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_$process"
+    lappend lines ".include [file join $models sg13g2_bondpad.lib]"
+    lappend lines ".option seed=1"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".include \"$netlist\""
+    return $lines
+}
+
+proc char::spiceinit {kit} {
+    set osdi [file join $kit libs.tech ngspice osdi]
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi [file join $osdi $model.osdi]"
+    }
+    return "[join $lines \n]\n"
+}
+
+proc char::instance {name ports} {
+    return "xdut [string tolower [join $ports { }]] $name"
+}
+
+proc char::pwl {points} {
+    set values {}
+    foreach {time level} $points {
+        lappend values [char::number $time] [char::number $level]
+    }
+    return $values
+}
+
+proc char::transient_options {vdd} {
+    return ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=[char::number [expr {$vdd * 1e-9}]]"
+}
+
+# sources and loads of a transient deck: every input a pwl source, every output its own load
+proc char::fixture {cell vdd} {
+    variable loads
+    set lines [list "vvdd vdd 0 $vdd" "vvss vss 0 0"]
+    foreach pin [char::pins $cell input] {
+        set node [string tolower $pin]
+        lappend lines "vpin_$node $node 0 pwl(0 0 1 0)"
+    }
+    foreach pin [char::pins $cell output] {
+        set node [string tolower $pin]
+        lappend lines "cload_$node $node 0 [char::number [expr {[lindex $loads 0] * 1e-12}]]"
+    }
+    return $lines
+}
+
+proc char::hold {pin level} {
+    set node [string tolower $pin]
+    return "alter @vpin_$node\[pwl\] = \[ [char::pwl [list 0 $level 1 $level]] \]"
+}
+
+proc char::edge {pin edge vdd start slew} {
+    set node [string tolower $pin]
+    set end [expr {$start + [char::ramp $slew] * 1e-9}]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$edge eq "rise" ? $vdd : 0}]
+    return "alter @vpin_$node\[pwl\] = \[ [char::pwl [list 0 $from $start $from $end $to 1 $to]] \]"
+}
+
+# one transient with its measures; a point prints one line that the parser reads by field order
+proc char::point {label input output edge direction vdd slew stop step} {
+    variable ramp_start
+    variable delay_threshold
+    variable slew_low
+    variable slew_high
+    set in [string tolower $input]
+    set lines {}
+    lappend lines "tran [char::number [expr {$step / 10}]] [char::number $stop] 0 [char::number $step]"
+    lappend lines "meas tran tin when v($in)=[char::number [expr {$delay_threshold * $vdd}]] $edge=1"
+    if {$output ne ""} {
+        set out [string tolower $output]
+        lappend lines "meas tran tout when v($out)=[char::number [expr {$delay_threshold * $vdd}]] $direction=last"
+        lappend lines "meas tran tlow when v($out)=[char::number [expr {$slew_low * $vdd}]] $direction=last"
+        lappend lines "meas tran thigh when v($out)=[char::number [expr {$slew_high * $vdd}]] $direction=last"
+        lappend lines "meas tran vend find v($out) at=[char::number $stop]"
+        lappend lines "let delay = tout - tin"
+        lappend lines [expr {$direction eq "rise" ? "let slew = thigh - tlow" : "let slew = tlow - thigh"}]
+    }
+    lappend lines "meas tran qvdd integ i(vvdd) from=[char::number $ramp_start] to=[char::number $stop]"
+    lappend lines "meas tran qin integ i(vpin_$in) from=[char::number $ramp_start] to=[char::number $stop]"
+    lappend lines "let points = length(time)"
+    lappend lines "let largest = vecmax(time\[1,points-1\] - time\[0,points-2\])"
+    set fields [list tin {$&tin} qvdd {$&qvdd} qin {$&qin} step {$&largest}]
+    if {$output ne ""} {
+        lappend fields delay {$&delay} slew {$&slew} vend {$&vend}
+    }
+    lappend fields start [char::number $ramp_start] stop [char::number $stop] tmax [char::number $step]
+    lappend lines "echo \"point $label [join $fields { }]\""
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc char::arc_deck {name cell corner_name kit netlist ports run_name run {step {}} {only {}}} {
+    variable slews
+    variable loads
+    variable ramp_start
+    variable step_limit
+    if {$step eq ""} {
+        set step $step_limit
+    }
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set output [dict get $run pin]
+    set related [dict get $run related]
+    set function [char::parse [dict get $cell pins $output function]]
+    set lines [char::header "$name $run_name at $corner_name" $kit $corner $netlist]
+    lappend lines [char::instance $name $ports] {*}[char::fixture $cell $vdd]
+    lappend lines [char::transient_options $vdd] .control
+    dict for {pin level} [dict get $run state] {
+        lappend lines [char::hold $pin [expr {$level * $vdd}]]
+    }
+    foreach edge {rise fall} {
+        set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
+        set direction [expr {[char::evaluate $function $before] ? "fall" : "rise"}]
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                if {$only ne "" && [list $edge $i $j] ni $only} {
+                    continue
+                }
+                set slew [lindex $slews $i]
+                set load [expr {[lindex $loads $j] * 1e-12}]
+                set stop [expr {$ramp_start + [char::ramp $slew] * 1e-9 + [char::settle $cell $load]}]
+                lappend lines [char::edge $related $edge $vdd $ramp_start $slew]
+                lappend lines "alter cload_[string tolower $output] = [char::number $load]"
+                lappend lines {*}[char::point "$edge $i $j" $related $output $edge $direction $vdd $slew $stop $step]
+            }
+        }
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+proc char::capacitance_deck {name cell corner_name kit netlist ports pin} {
+    variable ramp_start
+    variable capacitance_slew
+    variable step_limit
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set others [lsearch -all -inline -exact -not [char::pins $cell input] $pin]
+    set lines [char::header "$name capacitance of $pin at $corner_name" $kit $corner $netlist]
+    lappend lines [char::instance $name $ports] {*}[char::fixture $cell $vdd]
+    lappend lines [char::transient_options $vdd] .control
+    set index 0
+    foreach state [char::vectors $others] {
+        dict for {other level} $state {
+            lappend lines [char::hold $other [expr {$level * $vdd}]]
+        }
+        foreach edge {rise fall} {
+            set stop [expr {$ramp_start + [char::ramp $capacitance_slew] * 1e-9 + [char::settle $cell 0]}]
+            lappend lines [char::edge $pin $edge $vdd $ramp_start $capacitance_slew]
+            lappend lines {*}[char::point "$edge $index" $pin {} $edge {} $vdd $capacitance_slew $stop $step_limit]
+        }
+        incr index
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# every input state as its own instance in one operating point, twice: at the default gmin and at 1e-15
+proc char::leakage_deck {name cell corner_name kit netlist ports} {
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set inputs [char::pins $cell input]
+    set outputs [char::pins $cell output]
+    set lines [char::header "$name leakage at $corner_name" $kit $corner $netlist]
+    lappend lines ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
+    set states [char::vectors $inputs]
+    set index 0
+    foreach state $states {
+        lappend lines ".subckt state$index" [char::instance $name $ports] "vvdd vdd 0 $vdd" "vvss vss 0 0"
+        foreach pin $inputs {
+            lappend lines "vpin_[string tolower $pin] [string tolower $pin] 0 [expr {[dict get $state $pin] * $vdd}]"
+        }
+        lappend lines .ends "x$index state$index"
+        foreach pin $outputs {
+            set level [char::evaluate [char::parse [dict get $cell pins $pin function]] $state]
+            lappend lines ".nodeset v(x$index.[string tolower $pin])=[expr {$level * $vdd}]"
+        }
+        incr index
+    }
+    lappend lines .control
+    foreach gmin {default 1e-15} {
+        if {$gmin ne "default"} {
+            lappend lines "option gmin=$gmin"
+        }
+        lappend lines op
+        set index 0
+        foreach state $states {
+            set supplies "-($vdd) * i(v.x$index.vvdd)"
+            set all $supplies
+            foreach pin $inputs {
+                append all " - ([expr {[dict get $state $pin] * $vdd}]) * i(v.x$index.vpin_[string tolower $pin])"
+            }
+            lappend lines "let all = $all" "let supplies = $supplies"
+            set fields [list all {$&all} supplies {$&supplies}]
+            foreach pin $outputs {
+                lappend lines "let out_[string tolower $pin] = v(x$index.[string tolower $pin])"
+                lappend fields $pin "\$&out_[string tolower $pin]"
+            }
+            lappend lines "echo \"point $gmin $index [join $fields { }]\""
+            incr index
+        }
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    return "[join $lines \n]\n"
+}

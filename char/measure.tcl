@@ -1,0 +1,306 @@
+namespace eval char {
+    variable labels {arc {edge slew load} capacitance {edge state} leakage {gmin state}}
+    variable fields {
+        arc {tin qvdd qin step delay slew vend start stop tmax}
+        capacitance {tin qvdd qin step start stop tmax}
+        leakage {all supplies}
+    }
+}
+
+# ngspice exits 0 after most errors, so its log is the verdict
+proc char::failures {text} {
+    set pattern {^.*(?:\m[Ee]rror|\mERROR|failed|aborted|[Tt]imestep too small|singular|[Cc]ould not|[Cc]annot|[Uu]nknown (?:subckt|model|device)).*$}
+    return [regexp -all -inline -line $pattern $text]
+}
+
+proc char::read_points {text kind {extra {}}} {
+    variable labels
+    variable fields
+    set failed [char::failures $text]
+    if {[llength $failed] > 0} {
+        error "ngspice failed: [join [lrange $failed 0 4] { / }]"
+    }
+    if {![regexp -line {^crow8 done$} $text]} {
+        error "the ngspice log stops before its last line (crow8 done)"
+    }
+    set names [dict get $labels $kind]
+    set expected [lsort [concat [dict get $fields $kind] $extra]]
+    set points {}
+    foreach line [split $text \n] {
+        if {[lindex [split $line] 0] ne "point"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set label [lrange $words 1 [llength $names]]
+        set values [lrange $words [expr {[llength $names] + 1}] end]
+        if {[llength $label] != [llength $names] || [llength $values] % 2 != 0} {
+            error "garbled ngspice line: $line"
+        }
+        set point {}
+        foreach name $names word $label {
+            dict set point $name $word
+        }
+        foreach {name value} $values {
+            if {$name ni $expected || ![string is double -strict $value]} {
+                error "garbled ngspice line: $line"
+            }
+            dict set point $name $value
+        }
+        if {[lsort [dict keys $point]] ne [lsort [concat $names $expected]]} {
+            error "ngspice line lacks a value: $line"
+        }
+        lappend points $point
+    }
+    return $points
+}
+
+proc char::expect_points {points kind wanted} {
+    variable labels
+    set found {}
+    foreach point $points {
+        set key {}
+        foreach name [dict get $labels $kind] {
+            lappend key [dict get $point $name]
+        }
+        if {$key in $found} {
+            error "ngspice gave the point '$key' twice"
+        }
+        lappend found $key
+    }
+    foreach key $wanted {
+        if {$key ni $found} {
+            error "ngspice gave no figures for the point '$key' ([llength $found] of [llength $wanted] points)"
+        }
+    }
+    if {[llength $found] != [llength $wanted]} {
+        error "ngspice gave [llength $found] points where [llength $wanted] were asked for"
+    }
+}
+
+proc char::step_report {points} {
+    variable step_limit
+    variable slews
+    variable loads
+    set report {}
+    foreach point $points {
+        set largest [expr {max([dict get $point step], [dict get $point tmax])}]
+        if {$largest <= $step_limit * (1 + 1e-6)} {
+            continue
+        }
+        set where [dict get $point edge]
+        if {[dict exists $point load]} {
+            set slew [lindex $slews [dict get $point slew]]
+            set load [expr {[lindex $loads [dict get $point load]] * 1e3}]
+            append where " edge at slew $slew ns, load $load fF"
+        } else {
+            append where " edge in state [dict get $point state]"
+        }
+        lappend report [format "%s took a time step of %.3g ps, above %.3g ps" $where \
+            [expr {$largest * 1e12}] [expr {$step_limit * 1e12}]]
+    }
+    return $report
+}
+
+proc char::check_settled {points vdd directions} {
+    foreach point $points {
+        set direction [dict get $directions [dict get $point edge]]
+        set rail [expr {$direction eq "rise" ? $vdd : 0}]
+        if {abs([dict get $point vend] - $rail) > 0.02 * $vdd} {
+            error [format "the output ends at %.3g V, not within 2%% of %s V, for the %s edge at slew %s and load %s (indices): the run is too short" \
+                [dict get $point vend] $rail [dict get $point edge] [dict get $point slew] [dict get $point load]]
+        }
+    }
+}
+
+# per grid point, the index of the slowest table; a tie keeps the first
+proc char::slowest {tables} {
+    set choice {}
+    set rows [llength [lindex $tables 0]]
+    for {set i 0} {$i < $rows} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength [lindex $tables 0 $i]]} {incr j} {
+            set best 0
+            for {set k 1} {$k < [llength $tables]} {incr k} {
+                if {[lindex $tables $k $i $j] > [lindex $tables $best $i $j]} {
+                    set best $k
+                }
+            }
+            lappend row $best
+        }
+        lappend choice $row
+    }
+    return $choice
+}
+
+# supply energy of one edge less the leakage of the states on either side of the input's 50% point,
+# less the load's CV2 on a rising output, but never more than the charge that the supplies gave
+proc char::energy {point vdd load direction before after} {
+    set delivered [expr {-[dict get $point qvdd]}]
+    set tin [dict get $point tin]
+    set energy [expr {$vdd * $delivered - $before * ($tin - [dict get $point start]) - $after * ([dict get $point stop] - $tin)}]
+    if {$direction eq "rise"} {
+        set energy [expr {$energy - $vdd * min($load * $vdd, max(0.0, $delivered))}]
+    }
+    return $energy
+}
+
+proc char::figure {value} {
+    set text [format %.5g $value]
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
+}
+
+proc char::read_result {path} {
+    if {![file exists $path]} {
+        error "missing result $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {dict size $text}] || ![dict exists $text kind] || ![dict exists $text points]} {
+        error "garbled result $path"
+    }
+    return $text
+}
+
+proc char::write_dict {path pairs} {
+    set lines {}
+    foreach {key value} $pairs {
+        lappend lines [list $key $value]
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path.part w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $path.part $path
+}
+
+proc char::point_of {points edge i j} {
+    foreach point $points {
+        if {[dict get $point edge] eq $edge && [dict get $point slew] == $i && [dict get $point load] == $j} {
+            return $point
+        }
+    }
+    error "no point for the $edge edge at slew index $i, load index $j"
+}
+
+proc char::collect {cells name corner_name folder} {
+    variable slews
+    variable loads
+    set cell [char::describe $cells $name]
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set inputs [char::pins $cell input]
+    set results {}
+    dict for {run facts} [char::runs $cell] {
+        set result [char::read_result [file join $folder $name $run result.dict]]
+        foreach {key value} [list cell $name corner $corner_name run $run kind [dict get $facts kind]] {
+            if {[dict get $result $key] ne $value} {
+                error "[file join $folder $name $run result.dict] is for $key [dict get $result $key], not $value"
+            }
+        }
+        dict set results $run [dict get $result points]
+    }
+
+    set leakage {}
+    set supplies {}
+    set index 0
+    foreach state [char::vectors $inputs] {
+        foreach point [dict get $results leakage] {
+            if {[dict get $point gmin] eq "1e-15" && [dict get $point state] == $index} {
+                lappend leakage [list when [char::condition $state] value [char::figure [expr {[dict get $point all] * 1e9}]]]
+                dict set supplies $state [dict get $point supplies]
+            }
+        }
+        incr index
+    }
+
+    set pins {}
+    foreach pin $inputs {
+        set largest {rise 0 fall 0}
+        foreach point [dict get $results capacitance_$pin] {
+            set edge [dict get $point edge]
+            set charge [expr {$edge eq "rise" ? -[dict get $point qin] : [dict get $point qin]}]
+            if {$charge <= 0} {
+                error "pin $pin draws no charge on its $edge edge in state [dict get $point state]"
+            }
+            dict set largest $edge [expr {max([dict get $largest $edge], $charge / $vdd)}]
+        }
+        dict set pins $pin [list direction input \
+            rise_capacitance [char::figure [expr {[dict get $largest rise] * 1e12}]] \
+            fall_capacitance [char::figure [expr {[dict get $largest fall] * 1e12}]]]
+    }
+    foreach pin [char::pins $cell output] {
+        dict set pins $pin [list direction output function [dict get $cell pins $pin function]]
+    }
+
+    set arcs {}
+    foreach arc [char::arcs $cell] {
+        set related [dict get $arc related]
+        set entry [list pin [dict get $arc pin] related $related sense [dict get $arc sense] when [dict get $arc when]]
+        set tables {}
+        foreach direction {rise fall} {
+            set delays {}
+            set candidates {}
+            foreach case [dict get $arc cases] {
+                dict for {edge moved} [dict get $case outputs] {
+                    if {$moved ne $direction} {
+                        continue
+                    }
+                    set points [dict get $results [dict get $case run]]
+                    set table {}
+                    for {set i 0} {$i < [llength $slews]} {incr i} {
+                        set row {}
+                        for {set j 0} {$j < [llength $loads]} {incr j} {
+                            lappend row [dict get [char::point_of $points $edge $i $j] delay]
+                        }
+                        lappend table $row
+                    }
+                    lappend delays $table
+                    lappend candidates [list $case $edge]
+                }
+            }
+            set choice [char::slowest $delays]
+            foreach key {delay transition power} {
+                dict set tables $direction $key {}
+            }
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set row_delay {}
+                set row_slew {}
+                set row_energy {}
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    lassign [lindex $candidates [lindex $choice $i $j]] case edge
+                    set point [char::point_of [dict get $results [dict get $case run]] $edge $i $j]
+                    set state [dict get $case state]
+                    set before [dict merge $state [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
+                    set after [dict merge $state [list $related [expr {$edge eq "rise" ? 1 : 0}]]]
+                    set energy [char::energy $point $vdd [expr {[lindex $loads $j] * 1e-12}] $direction \
+                        [char::leak $supplies $inputs $before] [char::leak $supplies $inputs $after]]
+                    lappend row_delay [char::figure [expr {[dict get $point delay] * 1e9}]]
+                    lappend row_slew [char::figure [expr {[dict get $point slew] * 1e9}]]
+                    lappend row_energy [char::figure [expr {$energy * 1e12}]]
+                }
+                dict lappend tables $direction delay $row_delay
+                dict lappend tables $direction transition $row_slew
+                dict lappend tables $direction power $row_energy
+            }
+        }
+        lappend entry cell_rise [dict get $tables rise delay] rise_transition [dict get $tables rise transition] \
+            cell_fall [dict get $tables fall delay] fall_transition [dict get $tables fall transition] \
+            rise_power [dict get $tables rise power] fall_power [dict get $tables fall power]
+        lappend arcs $entry
+    }
+
+    return [list cell $name corner $corner_name process [dict get $corner process] vdd $vdd temp [dict get $corner temp] \
+        slews $slews loads $loads pins $pins leakage $leakage arcs $arcs]
+}
+
+proc char::leak {supplies inputs vector} {
+    set ordered {}
+    foreach pin $inputs {
+        dict set ordered $pin [dict get $vector $pin]
+    }
+    return [dict get $supplies $ordered]
+}

@@ -1,0 +1,64 @@
+namespace eval char {
+    variable corners {
+        typ_1p20V_25C {process tt vdd 1.2 temp 25}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125}
+    }
+    variable kit_name ihp-sg13g2
+
+    # table grid: input slew in ns (index_1) and output load in pF (index_2)
+    variable slews {0.01 0.04 0.15 0.5 1.5}
+    variable loads {0.0005 0.003 0.01 0.025 0.06}
+
+    # liberty thresholds as shares of vdd
+    variable delay_threshold 0.5
+    variable slew_low 0.2
+    variable slew_high 0.8
+
+    # times in seconds
+    variable step_limit 10e-12
+    variable ramp_start 100e-12
+    variable settle_base 1.5e-9
+    variable settle_per_farad 40e3
+
+    # the pin-capacitance run of signoff's decks: a 50 ps slew into the smallest load
+    variable capacitance_slew 0.05
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "corner '$name' is not one of [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+proc char::kit {path} {
+    variable kit_name
+    set name [file tail [file normalize $path]]
+    if {$name ne $kit_name} {
+        error "kit '$name' is not $kit_name: the characteriser knows only the models of $kit_name"
+    }
+    set models [file join $path libs.tech ngspice models cornerMOSlv.lib]
+    if {![file readable $models]} {
+        error "kit $path has no $kit_name models (no [file join libs.tech ngspice models cornerMOSlv.lib])"
+    }
+    return [file normalize $path]
+}
+
+# full time of the straight input ramp whose 20% to 80% time is the table's slew
+proc char::ramp {slew} {
+    variable slew_low
+    variable slew_high
+    return [expr {$slew / ($slew_high - $slew_low)}]
+}
+
+proc char::settle {cell load} {
+    variable settle_base
+    variable settle_per_farad
+    set base $settle_base
+    set per_farad $settle_per_farad
+    if {[dict exists $cell settle]} {
+        lassign [dict get $cell settle] base per_farad
+    }
+    return [expr {$base + $per_farad * $load}]
+}
