@@ -14,36 +14,59 @@ TCLSH ?= tclsh
 # tools see a home of their own, so an empty HOME is enough
 TOOLHOME := $(CURDIR)/build/home
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+# cells whose views come from characterisation; the tap and fillers keep their drawn models
+TIMED_CELLS := crow8_inv_1 crow8_buf_1 crow8_tie
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/site/crow8_site.lef
+LIBS := $(CORNERS:%=build/lib/crow8_%.lib)
+MODELS := $(TIMED_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views netlists gds lef update-views test check clean
+.PHONY: all views netlists gds lef lib verilog update-views test check clean
 
 all: views
 
-views: netlists gds lef
+views: netlists gds lef lib verilog
 
 netlists: $(NETLISTS)
 gds: $(GDS)
 lef: $(LEFS)
+lib: $(LIBS)
+verilog: $(MODELS)
 
 $(TOOLHOME):
 	mkdir -p $@/.xschem
 
 include flow/netlist.mk
 include flow/layout.mk
+include char/char.mk
+
+# area comes from the committed LEF, which [[rebuilt]] holds equal to the built one
+define lib_rule
+build/lib/crow8_$(1).lib: $(TIMED_CELLS:%=build/char/$(1)/%.dict) char/liberty.tcl $(foreach cell,$(TIMED_CELLS),cells/$(cell)/$(cell).lef)
+	@mkdir -p $$(@D)
+	$(TCLSH) char/liberty.tcl --corner $(1) --lef-dir cells --out $$@ $$(filter %.dict,$$^)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
+
+build/verilog/%.v: build/lib/crow8_typ_1p20V_25C.lib flow/verilog.tcl char/liberty.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) flow/verilog.tcl --liberty $< --cell $* --out $@
 
 test:
 	$(TCLSH) tests/all.tcl
 
-check: views test
+check: views test char-check
 	signoff run signoff/crow8.toml
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]
-update-views: $(LEFS)
+update-views: $(LEFS) $(LIBS) $(MODELS)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/site/crow8_site.lef lef/crow8_site.lef
+	for corner in $(CORNERS); do cp build/lib/crow8_$$corner.lib lib/; done
+	for cell in $(TIMED_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 clean:
 	rm -rf build

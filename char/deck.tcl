@@ -96,7 +96,7 @@ proc char::edge {pin edge vdd start slew} {
 }
 
 # one transient with its measures; a point prints one line that the parser reads by field order
-proc char::point {label input output edge direction vdd slew stop step} {
+proc char::point {label input output edge direction vdd stop step} {
     variable ramp_start
     variable delay_threshold
     variable slew_low
@@ -110,7 +110,6 @@ proc char::point {label input output edge direction vdd slew stop step} {
         lappend lines "meas tran tout when v($out)=[char::number [expr {$delay_threshold * $vdd}]] $direction=last"
         lappend lines "meas tran tlow when v($out)=[char::number [expr {$slew_low * $vdd}]] $direction=last"
         lappend lines "meas tran thigh when v($out)=[char::number [expr {$slew_high * $vdd}]] $direction=last"
-        lappend lines "meas tran vend find v($out) at=[char::number $stop]"
         lappend lines "let delay = tout - tin"
         lappend lines [expr {$direction eq "rise" ? "let slew = thigh - tlow" : "let slew = tlow - thigh"}]
     }
@@ -118,6 +117,9 @@ proc char::point {label input output edge direction vdd slew stop step} {
     lappend lines "meas tran qin integ i(vpin_$in) from=[char::number $ramp_start] to=[char::number $stop]"
     lappend lines "let points = length(time)"
     lappend lines "let largest = vecmax(time\[1,points-1\] - time\[0,points-2\])"
+    if {$output ne ""} {
+        lappend lines "let vend = v($out)\[points-1\]"
+    }
     set fields [list tin {$&tin} qvdd {$&qvdd} qin {$&qin} step {$&largest}]
     if {$output ne ""} {
         lappend fields delay {$&delay} slew {$&slew} vend {$&vend}
@@ -147,7 +149,7 @@ proc char::arc_deck {name cell corner_name kit netlist ports run_name run {step 
     dict for {pin level} [dict get $run state] {
         lappend lines [char::hold $pin [expr {$level * $vdd}]]
     }
-    foreach edge {rise fall} {
+    foreach edge [dict get $run edges] {
         set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
         set direction [expr {[char::evaluate $function $before] ? "fall" : "rise"}]
         for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -160,7 +162,7 @@ proc char::arc_deck {name cell corner_name kit netlist ports run_name run {step 
                 set stop [expr {$ramp_start + [char::ramp $slew] * 1e-9 + [char::settle $cell $load]}]
                 lappend lines [char::edge $related $edge $vdd $ramp_start $slew]
                 lappend lines "alter cload_[string tolower $output] = [char::number $load]"
-                lappend lines {*}[char::point "$edge $i $j" $related $output $edge $direction $vdd $slew $stop $step]
+                lappend lines {*}[char::point "$edge $i $j" $related $output $edge $direction $vdd $stop $step]
             }
         }
     }
@@ -186,7 +188,7 @@ proc char::capacitance_deck {name cell corner_name kit netlist ports pin} {
         foreach edge {rise fall} {
             set stop [expr {$ramp_start + [char::ramp $capacitance_slew] * 1e-9 + [char::settle $cell 0]}]
             lappend lines [char::edge $pin $edge $vdd $ramp_start $capacitance_slew]
-            lappend lines {*}[char::point "$edge $index" $pin {} $edge {} $vdd $capacitance_slew $stop $step_limit]
+            lappend lines {*}[char::point "$edge $index" $pin {} $edge {} $vdd $stop $step_limit]
         }
         incr index
     }
@@ -229,8 +231,8 @@ proc char::leakage_deck {name cell corner_name kit netlist ports} {
             foreach pin $inputs {
                 append all " - ([expr {[dict get $state $pin] * $vdd}]) * i(v.x$index.vpin_[string tolower $pin])"
             }
-            lappend lines "let all = $all" "let supplies = $supplies"
-            set fields [list all {$&all} supplies {$&supplies}]
+            lappend lines "let power_all = $all" "let power_supplies = $supplies"
+            set fields [list all {$&power_all} supplies {$&power_supplies}]
             foreach pin $outputs {
                 lappend lines "let out_[string tolower $pin] = v(x$index.[string tolower $pin])"
                 lappend fields $pin "\$&out_[string tolower $pin]"

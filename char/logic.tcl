@@ -2,9 +2,9 @@ namespace eval char {}
 
 # liberty boolean expressions
 proc char::parse {text} {
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!'&*|+^()]|\S} $text]
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S} $text]
     foreach token $tokens {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[!'&*|+^()])$} $token]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])$} $token]} {
             error "function '$text' holds '$token', which is not Liberty syntax"
         }
     }
@@ -194,6 +194,10 @@ proc char::arcs {cell} {
         set related [dict get $arc related]
         set when [dict get $arc when]
         set function [char::parse [dict get $cell pins $output function]]
+        set edges {rise fall}
+        if {[dict exists $arc edges]} {
+            set edges [dict get $arc edges]
+        }
         set others [lsearch -all -inline -exact -not $inputs $related]
         if {$when ne "" && $related in [char::names [char::parse $when]]} {
             error "the when '$when' of arc $related to $output names its own related pin"
@@ -210,7 +214,10 @@ proc char::arcs {cell} {
                 continue
             }
             lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
-            set outputs [expr {$high ? {rise rise fall fall} : {rise fall fall rise}}]
+            set outputs {}
+            foreach edge $edges {
+                dict set outputs $edge [expr {($edge eq "rise") == $high ? "rise" : "fall"}]
+            }
             lappend cases [dict create run [char::run_name $related $output $state] state $state outputs $outputs]
         }
         if {[llength $cases] == 0} {
@@ -230,8 +237,12 @@ proc char::runs {cell} {
     }
     foreach arc [char::arcs $cell] {
         foreach case [dict get $arc cases] {
+            set edges [dict keys [dict get $case outputs]]
+            if {[dict exists $runs [dict get $case run]]} {
+                set edges [lsort -unique [concat $edges [dict get $runs [dict get $case run] edges]]]
+            }
             dict set runs [dict get $case run] [dict create kind arc pin [dict get $arc pin] \
-                related [dict get $arc related] state [dict get $case state]]
+                related [dict get $arc related] state [dict get $case state] edges [lsort -decreasing $edges]]
         }
     }
     return $runs

@@ -1,5 +1,5 @@
 namespace eval char {
-    variable labels {arc {edge slew load} capacitance {edge state} leakage {gmin state}}
+    variable labels {arc {edge row column} capacitance {edge state} leakage {gmin state}}
     variable fields {
         arc {tin qvdd qin step delay slew vend start stop tmax}
         capacitance {tin qvdd qin step start stop tmax}
@@ -88,26 +88,44 @@ proc char::step_report {points} {
             continue
         }
         set where [dict get $point edge]
-        if {[dict exists $point load]} {
-            set slew [lindex $slews [dict get $point slew]]
-            set load [expr {[lindex $loads [dict get $point load]] * 1e3}]
+        if {[dict exists $point row]} {
+            set slew [lindex $slews [dict get $point row]]
+            set load [expr {[lindex $loads [dict get $point column]] * 1e3}]
             append where " edge at slew $slew ns, load $load fF"
         } else {
             append where " edge in state [dict get $point state]"
         }
-        lappend report [format "%s took a time step of %.3g ps, above %.3g ps" $where \
+        lappend report [format "%s took a time step of %.6g ps, above %.6g ps" $where \
             [expr {$largest * 1e12}] [expr {$step_limit * 1e12}]]
     }
     return $report
 }
 
+proc char::deck_report {deck} {
+    variable step_limit
+    set report {}
+    foreach line [split $deck \n] {
+        if {[lindex $line 0] ne "tran"} {
+            continue
+        }
+        set largest [lindex $line 4]
+        if {![string is double -strict $largest] || $largest > $step_limit * (1 + 1e-6)} {
+            lappend report [format "the deck line '%s' allows a time step above %.3g ps" $line [expr {$step_limit * 1e12}]]
+        }
+    }
+    return $report
+}
+
 proc char::check_settled {points vdd directions} {
+    variable slews
+    variable loads
     foreach point $points {
         set direction [dict get $directions [dict get $point edge]]
         set rail [expr {$direction eq "rise" ? $vdd : 0}]
         if {abs([dict get $point vend] - $rail) > 0.02 * $vdd} {
-            error [format "the output ends at %.3g V, not within 2%% of %s V, for the %s edge at slew %s and load %s (indices): the run is too short" \
-                [dict get $point vend] $rail [dict get $point edge] [dict get $point slew] [dict get $point load]]
+            error [format "the output ends at %.3g V, not within 2%% of %s V, after the %s edge at slew %s ns, load %s fF: the run is too short" \
+                [dict get $point vend] $rail [dict get $point edge] [lindex $slews [dict get $point row]] \
+                [expr {[lindex $loads [dict get $point column]] * 1e3}]]
         }
     }
 }
@@ -179,7 +197,7 @@ proc char::write_dict {path pairs} {
 
 proc char::point_of {points edge i j} {
     foreach point $points {
-        if {[dict get $point edge] eq $edge && [dict get $point slew] == $i && [dict get $point load] == $j} {
+        if {[dict get $point edge] eq $edge && [dict get $point row] == $i && [dict get $point column] == $j} {
             return $point
         }
     }
@@ -262,14 +280,17 @@ proc char::collect {cells name corner_name folder} {
                     lappend candidates [list $case $edge]
                 }
             }
-            set choice [char::slowest $delays]
-            foreach key {delay transition power} {
-                dict set tables $direction $key {}
+            if {[llength $delays] == 0} {
+                continue
             }
+            set choice [char::slowest $delays]
+            set delay_table {}
+            set slew_table {}
+            set energy_table {}
             for {set i 0} {$i < [llength $slews]} {incr i} {
-                set row_delay {}
-                set row_slew {}
-                set row_energy {}
+                set delay_row {}
+                set slew_row {}
+                set energy_row {}
                 for {set j 0} {$j < [llength $loads]} {incr j} {
                     lassign [lindex $candidates [lindex $choice $i $j]] case edge
                     set point [char::point_of [dict get $results [dict get $case run]] $edge $i $j]
@@ -278,18 +299,26 @@ proc char::collect {cells name corner_name folder} {
                     set after [dict merge $state [list $related [expr {$edge eq "rise" ? 1 : 0}]]]
                     set energy [char::energy $point $vdd [expr {[lindex $loads $j] * 1e-12}] $direction \
                         [char::leak $supplies $inputs $before] [char::leak $supplies $inputs $after]]
-                    lappend row_delay [char::figure [expr {[dict get $point delay] * 1e9}]]
-                    lappend row_slew [char::figure [expr {[dict get $point slew] * 1e9}]]
-                    lappend row_energy [char::figure [expr {$energy * 1e12}]]
+                    lappend delay_row [char::figure [expr {[dict get $point delay] * 1e9}]]
+                    lappend slew_row [char::figure [expr {[dict get $point slew] * 1e9}]]
+                    lappend energy_row [char::figure [expr {$energy * 1e12}]]
                 }
-                dict lappend tables $direction delay $row_delay
-                dict lappend tables $direction transition $row_slew
-                dict lappend tables $direction power $row_energy
+                lappend delay_table $delay_row
+                lappend slew_table $slew_row
+                lappend energy_table $energy_row
+            }
+            dict set tables $direction [list delay $delay_table transition $slew_table power $energy_table]
+        }
+        foreach direction {rise fall} {
+            if {[dict exists $tables $direction]} {
+                lappend entry cell_$direction [dict get $tables $direction delay] ${direction}_transition [dict get $tables $direction transition]
             }
         }
-        lappend entry cell_rise [dict get $tables rise delay] rise_transition [dict get $tables rise transition] \
-            cell_fall [dict get $tables fall delay] fall_transition [dict get $tables fall transition] \
-            rise_power [dict get $tables rise power] fall_power [dict get $tables fall power]
+        foreach direction {rise fall} {
+            if {[dict exists $tables $direction]} {
+                lappend entry ${direction}_power [dict get $tables $direction power]
+            }
+        }
         lappend arcs $entry
     }
 

@@ -22,6 +22,18 @@ built now. Area is the width times the row height.
      - 1.44
      - 4.8384
      - CORE
+   * - crow8_buf_1
+     - X = A
+     - 4
+     - 1.92
+     - 6.4512
+     - CORE
+   * - crow8_tie
+     - HI = 1, LO = 0
+     - 3
+     - 1.44
+     - 4.8384
+     - CORE
    * - crow8_tap
      - well and substrate ties
      - 2
@@ -100,6 +112,158 @@ sg13g2_inv_1.
      - 1
      - pulls Y high when A is low
 
+crow8_buf_1
+-----------
+
+crow8_buf_1 is a non-inverting buffer (X = A) built from two static CMOS
+inverters in series. The first stage (MN1 and MP1) drives the inner net mid
+from A, and the second stage (MN2 and MP2) drives X from mid.
+
+Both inverters share one diffusion strip, with a common source contact between
+the two gates. The first-stage devices are narrower than those of the second
+stage, so the diffusion steps at the shared source contact. That contact has
+one cut on the NMOS side and two on the PMOS side. A is Metal1 on the first
+site column, with access points on tracks 3 to 5. X lies on the fourth site
+column, with access points on tracks 2, 5 and 6.
+
+.. list-table:: crow8_buf_1 pins
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     - data input
+   * - X
+     - output
+     - X = A
+   * - VDD
+     - inout
+     - supply, rail on the top edge
+   * - VSS
+     - inout
+     - ground, rail on the bottom edge
+
+.. list-table:: crow8_buf_1 transistors
+   :header-rows: 1
+   :widths: 12 22 12 12 12 30
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - MN1
+     - sg13_lv_nmos
+     - 0.55
+     - 0.13
+     - 1
+     - pulls mid low when A is high
+   * - MP1
+     - sg13_lv_pmos
+     - 0.84
+     - 0.13
+     - 1
+     - pulls mid high when A is low
+   * - MN2
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - 1
+     - pulls X low when mid is high
+   * - MP2
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - 1
+     - pulls X high when mid is low
+
+crow8_tie
+---------
+
+crow8_tie supplies the constants HI = 1 and LO = 0. Its two devices are
+cross-coupled. MP connects VDD to HI and has its gate on LO, and MN connects
+LO to VSS and has its gate on HI. Each output is taken from a drain, and no
+gate in the cell is tied to a rail. HI is Metal1 on the first site column, with
+access points on tracks 3 to 5. LO lies on the third site column, with access
+points on tracks 2 to 4.
+
+.. list-table:: crow8_tie pins
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - HI
+     - output
+     - constant 1, drain of MP
+   * - LO
+     - output
+     - constant 0, drain of MN
+   * - VDD
+     - inout
+     - supply, rail on the top edge
+   * - VSS
+     - inout
+     - ground, rail on the bottom edge
+
+.. list-table:: crow8_tie transistors
+   :header-rows: 1
+   :widths: 12 22 12 12 12 30
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - MP
+     - sg13_lv_pmos
+     - 1.12
+     - 0.13
+     - 1
+     - holds HI at VDD while LO is low
+   * - MN
+     - sg13_lv_nmos
+     - 0.74
+     - 0.13
+     - 1
+     - holds LO at VSS while HI is high
+
+The cell has no input, and its state is set at power-up. Both outputs start
+at 0 V. As VDD rises, MP conducts because its gate is low, HI follows VDD, and
+MN then holds LO at VSS.
+
+signoff's bench tie_powerup (benches/tie_powerup.sp) ramps VDD from 0 V in
+1 us with the outputs left free, and reads HI and LO 2 us after the end of the
+ramp. Its results are checked by the rows below, each as a share of the
+supply.
+
+.. list-table:: crow8_tie power-up rows
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Output
+     - Limit
+   * - tie_hi_at_powerup
+     - HI
+     - at least 90 %
+   * - tie_lo_at_powerup
+     - LO
+     - at most 10 %
+
+Note that the cell recovers from a wrong state slowly. If the outputs were
+forced to the wrong levels with the supply already up, both devices would be
+off, and only leakage would return the outputs to their levels. That takes
+microseconds or more, and longest when cold, so a design must not rely on the
+tie cell to recover from a disturbance faster than that. No committed bench
+measures this yet.
+
 crow8_tap
 ---------
 
@@ -175,12 +339,6 @@ reading of the sections named.
    * - Cell
      - Function
      - Style
-   * - crow8_buf_1
-     - X = A
-     - static CMOS, two inverters
-   * - crow8_tie
-     - HI = 1, LO = 0
-     - static CMOS
    * - crow8_fa28_1
      - full adder (S, CO)
      - 28-transistor mirror adder (section 4.1 of the paper)

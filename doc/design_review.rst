@@ -86,8 +86,12 @@ does not exist yet is marked not built yet, with the part that will cover it.
      - Leakage is an operating point in every input state, and energy is
        taken over a stated window. Both are matched once against the decks
        that signoff writes.
-     - Not built yet: signoff's arcs, and one hand comparison of leakage and
-       energy for each kind of cell.
+     - signoff's arcs on crow8_inv_1, crow8_buf_1 and crow8_tie at both
+       corners (leakage in three states and rise plus fall energy within a
+       factor of 1.35). The definitions were matched against signoff's decks
+       as the Characterisation chapter records. A hand comparison of leakage
+       and energy for the transmission-gate and GDI cells is not built yet,
+       because those cells do not exist.
    * - DR7
      - A pin that passes through a transmission gate or a GDI cell charges
        the output load. Its pin capacitance then depends on that load, and
@@ -96,8 +100,11 @@ does not exist yet is marked not built yet, with the part that will cover it.
      - medium
      - Pin capacitance has its own run at signoff's load. The load's energy
        is subtracted only where the supplies deliver it.
-     - Not built yet: signoff's arcs, and a hand sum of gate and diffusion
-       capacitance for one pin.
+     - signoff's arcs (pin capacitance within a factor of 1.35), and
+       ``make char-check``, which holds the pin capacitance of crow8_inv_1's
+       A within a factor of 1.3 of a hand sum of its gate, overlap and wiring
+       capacitance. The case of a pin that passes through a transmission gate
+       waits for those cells.
    * - DR8
      - The charge-sharing ratio overstates the real drop, because the
        evaluate NMOS cuts off near VDD - Vt and the rising input couples
@@ -125,7 +132,9 @@ does not exist yet is marked not built yet, with the part that will cover it.
      - medium
      - The characteriser uses a fixed maximum time step between the two,
        and one table point of each cell is compared with a run at 1 ps.
-     - Not built yet: the characteriser's test, and the CI time that
+     - ``make char-check``, which compares one table point of each cell with
+       a run at a 1 ps step (3% or 1 ps), tests/char.test, which reports a
+       step above 10 ps, and the characterisation time of each corner that
        .ci/run prints.
 
 Cases from the second review

@@ -1,0 +1,235 @@
+namespace eval char {
+    variable fine_step 1e-12
+    variable step_tolerance {share 0.03 seconds 1e-12}
+    variable capacitance_factor 1.3
+}
+
+proc char::read_table_dict {path} {
+    if {![file exists $path]} {
+        error "missing result $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {dict size $text}] || ![dict exists $text arcs] || ![dict exists $text pins]} {
+        error "garbled result $path"
+    }
+    return $text
+}
+
+# the first arc's point at the smallest slew and load, where the step matters most, again at 1 ps
+proc char::check_step {options} {
+    variable cells
+    variable fine_step
+    variable step_tolerance
+    variable slews
+    variable loads
+    set name [dict get $options cell]
+    set corner_name [dict get $options corner]
+    set kit [char::kit [dict get $options kit]]
+    set cell [char::describe $cells $name]
+    set netlist [file normalize [dict get $options netlist]]
+    set ports [char::ports $netlist $name]
+    set tables [char::read_table_dict [dict get $options dict]]
+    set arcs [char::arcs $cell]
+    if {[llength $arcs] == 0} {
+        puts "char check $name: no arcs, so no table point to compare"
+        return
+    }
+    set arc [lindex $arcs 0]
+    set entry [lindex [dict get $tables arcs] 0]
+    set runs [char::runs $cell]
+    set failures 0
+    foreach direction {rise fall} {
+        if {![dict exists $entry cell_$direction]} {
+            continue
+        }
+        set delays {}
+        set candidates {}
+        foreach case [dict get $arc cases] {
+            dict for {edge moved} [dict get $case outputs] {
+                if {$moved eq $direction} {
+                    set result [char::read_result [file join [dict get $options results] $name [dict get $case run] result.dict]]
+                    lappend delays [list [list [dict get [char::point_of [dict get $result points] $edge 0 0] delay]]]
+                    lappend candidates [list [dict get $case run] $edge]
+                }
+            }
+        }
+        lassign [lindex $candidates [lindex [char::slowest $delays] 0 0]] run_name edge
+        set folder [file join [dict get $options folder] $direction]
+        set deck [char::arc_deck $name $cell $corner_name $kit $netlist $ports $run_name [dict get $runs $run_name] \
+            $fine_step [list [list $edge 0 0]]]
+        lassign [char::simulate $folder $deck $kit] text seconds
+        set points [char::read_points $text arc]
+        char::expect_points $points arc [list [list $edge 0 0]]
+        set point [lindex $points 0]
+        foreach {table figure} [list cell_$direction delay ${direction}_transition slew] {
+            set listed [expr {[lindex [dict get $entry $table] 0 0] * 1e-9}]
+            set fine [dict get $point $figure]
+            set allowed [expr {max([dict get $step_tolerance share] * abs($fine), [dict get $step_tolerance seconds])}]
+            set difference [expr {$listed - $fine}]
+            set verdict [expr {abs($difference) <= $allowed ? "pass" : "FAIL"}]
+            if {$verdict eq "FAIL"} {
+                incr failures
+            }
+            puts [format "char check %s %s %s at slew %s ns, load %s fF: table %.3f ps, 1 ps run %.3f ps, difference %+.3f ps (allowed %.3f ps) %s" \
+                $name $run_name $table [lindex $slews 0] [expr {[lindex $loads 0] * 1e3}] \
+                [expr {$listed * 1e12}] [expr {$fine * 1e12}] [expr {$difference * 1e12}] [expr {$allowed * 1e12}] $verdict]
+        }
+    }
+    if {$failures > 0} {
+        error "$failures figures of $name differ from the 1 ps run by more than allowed"
+    }
+}
+
+proc char::devices {netlist name} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set devices {}
+    set capacitors {}
+    set nets {}
+    foreach line [split $text \n] {
+        set head [string tolower [lindex $line 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $line 1] eq $name}]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$head eq ".ends"} {
+            break
+        }
+        if {[regexp {^x} $head] && [regexp {^sg13_(lv|hv)_(n|p)mos$} [lindex $line 5] -> voltage type]} {
+            lappend devices [list name $head model [lindex $line 5] drain [lindex $line 1] gate [lindex $line 2] \
+                source [lindex $line 3] bulk [lindex $line 4]]
+            lappend nets {*}[lrange $line 1 4]
+        } elseif {[regexp {^c} $head]} {
+            lappend capacitors [list name $head first [lindex $line 1] second [lindex $line 2] value [lindex $line 3]]
+            lappend nets {*}[lrange $line 1 2]
+        }
+    }
+    return [list devices $devices capacitors $capacitors nets [lsort -unique $nets]]
+}
+
+# gate and diffusion capacitance of the devices on a pin, and the wiring on it, each weighted by how far
+# its other end moves against the pin between the two operating points
+proc char::check_capacitance {options} {
+    variable cells
+    variable capacitance_factor
+    set name [dict get $options cell]
+    set corner_name [dict get $options corner]
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set kit [char::kit [dict get $options kit]]
+    set cell [char::describe $cells $name]
+    set netlist [file normalize [dict get $options netlist]]
+    set ports [char::ports $netlist $name]
+    set pin [dict get $options pin]
+    if {$pin ni [char::pins $cell input]} {
+        error "$name has no input $pin"
+    }
+    set parts [char::devices $netlist $name]
+    set node_of {}
+    foreach net [dict get $parts nets] {
+        dict set node_of $net [expr {$net in $ports ? [string tolower $net] : "xdut.[string tolower $net]"}]
+    }
+
+    set lines [char::header "$name gate and diffusion capacitance of $pin at $corner_name" $kit $corner $netlist]
+    lappend lines [char::instance $name $ports] "vvdd vdd 0 $vdd" "vvss vss 0 0"
+    foreach input [char::pins $cell input] {
+        lappend lines "vpin_[string tolower $input] [string tolower $input] 0 0"
+    }
+    lappend lines .control
+    foreach level [list 0 $vdd] {
+        lappend lines "alter vpin_[string tolower $pin] dc = $level" op
+        foreach net [dict get $parts nets] {
+            lappend lines "echo \"value $level node $net \$&v([dict get $node_of $net])\""
+        }
+        foreach device [dict get $parts devices] {
+            set path "n.xdut.[dict get $device name].n[dict get $device model]"
+            foreach quantity {cgg cgsol cgdol cjs cjd} {
+                lappend lines "echo \"value $level [dict get $device name] $quantity \$&@$path\[$quantity\]\""
+            }
+        }
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    lassign [char::simulate [dict get $options folder] "[join $lines \n]\n" $kit] text seconds
+
+    set failed [char::failures $text]
+    if {[llength $failed] > 0 || ![regexp -line {^crow8 done$} $text]} {
+        error "ngspice failed in the operating points: [join [lrange $failed 0 2] { / }]"
+    }
+    set values {}
+    foreach {- level item quantity value} [regexp -all -inline -line {^value (\S+) (\S+) (\S+) (\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "garbled operating point: $item $quantity $value"
+        }
+        dict set values $item $quantity [expr {$level == 0 ? "low" : "high"}] $value
+    }
+    set swing [expr {double($vdd)}]
+    set moving {}
+    foreach net [dict get $parts nets] {
+        dict set moving $net [expr {1 - ([dict get $values node $net high] - [dict get $values node $net low]) / $swing}]
+    }
+
+    set total 0.0
+    set rows {}
+    foreach capacitor [dict get $parts capacitors] {
+        set first [dict get $capacitor first]
+        set second [dict get $capacitor second]
+        if {$first ne $pin && $second ne $pin} {
+            continue
+        }
+        set other [expr {$first eq $pin ? $second : $first}]
+        set value [expr {[dict get $capacitor value] * [dict get $moving $other]}]
+        lappend rows [list "wiring [dict get $capacitor name] to $other" [dict get $capacitor value] [dict get $moving $other] $value]
+        set total [expr {$total + $value}]
+    }
+    foreach device [dict get $parts devices] {
+        set device_name [dict get $device name]
+        set mean {}
+        foreach quantity {cgg cgsol cgdol cjs cjd} {
+            dict set mean $quantity [expr {([dict get $values $device_name $quantity low] + [dict get $values $device_name $quantity high]) / 2}]
+        }
+        set terms {}
+        if {[dict get $device gate] eq $pin} {
+            lappend terms [list "gate, intrinsic" [dict get $mean cgg] 1.0]
+            lappend terms [list "gate-source overlap" [dict get $mean cgsol] [dict get $moving [dict get $device source]]]
+            lappend terms [list "gate-drain overlap" [dict get $mean cgdol] [dict get $moving [dict get $device drain]]]
+        }
+        if {[dict get $device source] eq $pin} {
+            lappend terms [list "source junction" [dict get $mean cjs] [dict get $moving [dict get $device bulk]]]
+            lappend terms [list "source overlap" [dict get $mean cgsol] [dict get $moving [dict get $device gate]]]
+        }
+        if {[dict get $device drain] eq $pin} {
+            lappend terms [list "drain junction" [dict get $mean cjd] [dict get $moving [dict get $device bulk]]]
+            lappend terms [list "drain overlap" [dict get $mean cgdol] [dict get $moving [dict get $device gate]]]
+        }
+        foreach term $terms {
+            lassign $term what capacitance weight
+            set value [expr {$capacitance * $weight}]
+            lappend rows [list "$device_name [dict get $device model] $what" $capacitance $weight $value]
+            set total [expr {$total + $value}]
+        }
+    }
+    foreach row $rows {
+        lassign $row what capacitance weight value
+        puts [format "char check %s %s: %-40s %7.4f fF x %.2f = %7.4f fF" $name $pin $what \
+            [expr {$capacitance * 1e15}] $weight [expr {$value * 1e15}]]
+    }
+
+    set tables [char::read_table_dict [dict get $options dict]]
+    set facts [dict get $tables pins $pin]
+    set listed [expr {([dict get $facts rise_capacitance] + [dict get $facts fall_capacitance]) / 2 * 1e-12}]
+    set ratio [expr {$listed / $total}]
+    set verdict [expr {$ratio <= $capacitance_factor && $ratio >= 1.0 / $capacitance_factor ? "pass" : "FAIL"}]
+    puts [format "char check %s %s at %s: hand sum %.3f fF, characterised %.3f fF (mean of rise and fall), ratio %.3f (allowed %.2f either way) %s" \
+        $name $pin $corner_name [expr {$total * 1e15}] [expr {$listed * 1e15}] $ratio $capacitance_factor $verdict]
+    if {$verdict eq "FAIL"} {
+        error "the pin capacitance of $name $pin is not within a factor of $capacitance_factor of the hand sum"
+    }
+}

@@ -1,0 +1,364 @@
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {setup logic deck measure check cells} {
+    source [file join $root char $part.tcl]
+}
+set cases [file join $root tests cases char]
+
+# scratch files go under build/, not into the project's root
+file mkdir [file join $root build tests char]
+configure -tmpdir [file join $root build tests char]
+
+proc case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# a kit folder with the one model file that the characteriser looks for
+set kit [file join [makeDirectory char-kit] ihp-sg13g2]
+file mkdir [file join $kit libs.tech ngspice models]
+close [open [file join $kit libs.tech ngspice models cornerMOSlv.lib] w]
+set nokit [file join [makeDirectory char-nokit] nokit]
+file mkdir [file join $nokit libs.tech ngspice models]
+close [open [file join $nokit libs.tech ngspice models cornerMOSlv.lib] w]
+
+# runs char.tcl with the stand-in ngspice of tests/cases/char, which prints a stored log
+proc run_char {log run args} {
+    set folder [file join [makeDirectory char-runs] $run]
+    file delete -force $folder
+    set options [dict merge [list --corner typ_1p20V_25C --cell crow8_inv_1 --run $run --kit $::kit \
+        --netlist [file join $::cases crow8_inv_1.spice] --folder $folder] $args]
+    set status [catch {
+        exec env PATH=$::cases:$::env(PATH) CROW8_NGSPICE_LOG=[file join $::cases $log] \
+            [info nameofexecutable] [file join $::root char char.tcl] run {*}$options 2>@1
+    } message]
+    return [list $status [file exists [file join $folder result.dict]] $message]
+}
+
+# liberty functions
+test char-logic-1 {negation, and, or, xor and precedence} -body {
+    set results {}
+    foreach {text values} {
+        !A {A 0}
+        A&B|C {A 0 B 1 C 1}
+        A^B^CI {A 1 B 1 CI 1}
+        {(A+B)'} {A 0 B 0}
+        {A B + C} {A 1 B 0 C 0}
+        {A*!B} {A 1 B 0}
+        1 {}
+        0 {}
+    } {
+        lappend results [char::evaluate [char::parse $text] $values]
+    }
+    set results
+} -result {1 1 1 1 0 1 1 0}
+
+test char-logic-2 {a function that is not Liberty syntax} -body {
+    char::parse {A & (B | C}
+} -returnCodes error -result {function 'A & (B | C' lacks a closing parenthesis}
+
+test char-logic-3 {a stray character} -body {
+    char::parse {A % B}
+} -returnCodes error -result {function 'A % B' holds '%', which is not Liberty syntax}
+
+test char-logic-4 {an output function that names a pin the cell lacks} -body {
+    char::describe {wrong {pins {A {direction input} Y {direction output function !B}}}} wrong
+} -returnCodes error -result {function '!B' of wrong/Y names B, which is not an input}
+
+test char-logic-5 {a cell without a description} -body {
+    char::describe $char::cells crow8_fa28_1
+} -returnCodes error -result {cell crow8_fa28_1 has no description in char/cells.tcl}
+
+# arcs and side states
+test char-plan-1 {inverter: one negative arc, one run for it, leakage and capacitance} -body {
+    set cell [char::describe $char::cells crow8_inv_1]
+    set arc [lindex [char::arcs $cell] 0]
+    list [dict get $arc sense] [llength [dict get $arc cases]] [dict keys [char::runs $cell]]
+} -result {negative_unate 1 {leakage capacitance_A A-Y}}
+
+test char-plan-2 {buffer and tie} -body {
+    list [dict get [lindex [char::arcs [char::describe $char::cells crow8_buf_1]] 0] sense] \
+        [char::arcs [char::describe $char::cells crow8_tie]] \
+        [dict keys [char::runs [char::describe $char::cells crow8_tie]]]
+} -result {positive_unate {} leakage}
+
+test char-plan-3 {full adder: four side states for each sum arc and two for each carry arc} -body {
+    set adder {pins {A {direction input} B {direction input} CI {direction input}
+        S {direction output function A^B^CI} CO {direction output function A&B|A&CI|B&CI}}}
+    set counts {}
+    foreach arc [char::arcs $adder] {
+        lappend counts [dict get $arc pin][dict get $arc related] [llength [dict get $arc cases]] [dict get $arc sense]
+    }
+    list $counts [llength [lsearch -all -glob [dict keys [char::runs $adder]] *-*]]
+} -result {{SA 4 non_unate SB 4 non_unate SCI 4 non_unate COA 2 positive_unate COB 2 positive_unate COCI 2 positive_unate} 18}
+
+test char-plan-4 {a when limits the side states} -body {
+    set cell {pins {A {direction input} B {direction input} X {direction output function A^B}}
+        arcs {{pin X related A when B}}}
+    set arc [lindex [char::arcs $cell] 0]
+    list [dict get $arc sense] [lmap case [dict get $arc cases] {dict get $case run}]
+} -result {negative_unate A-X_B1}
+
+test char-plan-5 {a when may not name its own related pin} -body {
+    char::arcs {pins {A {direction input} B {direction input} X {direction output function A&B}}
+        arcs {{pin X related A when A&B}}}
+} -returnCodes error -result {the when 'A&B' of arc A to X names its own related pin}
+
+test char-plan-6 {only the edges an arc asks for} -body {
+    set cell {pins {CLK {direction input} A {direction input} CO {direction output function CLK&A}}
+        arcs {{pin CO related A when CLK edges rise}}}
+    dict get [char::runs $cell] A-CO_CLK1 edges
+} -result rise
+
+test char-plan-7 {leakage states are written in Liberty syntax} -body {
+    lmap vector [char::vectors {A B}] {char::condition $vector}
+} -result {!A&!B !A&B A&!B A&B}
+
+# corners and kit
+test char-corner-1 {a corner that is not one of the two} -body {
+    char::corner fast_1p32V_m40C
+} -returnCodes error -result {corner 'fast_1p32V_m40C' is not one of typ_1p20V_25C, slow_1p08V_125C}
+
+test char-corner-2 {corners agree with the locked limits} -body {
+    set handle [open [file join $root signoff crow8.limits.toml]]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set facts {}
+        foreach key {name process vdd temp} {
+            regexp -line "^$key = \"?(\[^\"\n\]+)\"?\\s*$" $block -> value
+            dict set facts $key $value
+        }
+        lappend found [dict get $facts name] [list process [dict get $facts process] vdd [dict get $facts vdd] temp [dict get $facts temp]]
+    }
+    expr {$found eq [lrange $char::corners 0 end]}
+} -result 1
+
+test char-kit-1 {the made-up kit nokit is refused} -body {
+    char::kit $nokit
+} -returnCodes error -result {kit 'nokit' is not ihp-sg13g2: the characteriser knows only the models of ihp-sg13g2}
+
+test char-kit-2 {a run with the kit nokit exits non-zero} -body {
+    lrange [run_char capacitance_good.log capacitance_A --kit $nokit] 0 1
+} -result {1 0}
+
+test char-kit-3 {a run at an unknown corner exits non-zero} -body {
+    run_char capacitance_good.log capacitance_A --corner typ_1p20V_27C
+} -match glob -result {1 0 {*corner 'typ_1p20V_27C' is not one of*}}
+
+# ngspice logs
+test char-log-1 {a good log gives every point} -body {
+    set points [char::read_points [case capacitance_good.log] capacitance]
+    char::expect_points $points capacitance {{rise 0} {fall 0}}
+    list [llength $points] [dict get [lindex $points 1] qin]
+} -result {2 3.85157E-15}
+
+test char-log-2 {a failed measure fails} -body {
+    char::read_points [case capacitance_failed_measure.log] capacitance
+} -returnCodes error -match glob -result {ngspice failed: Error: measure  tin  when(WHEN) : out of interval / *failed!*}
+
+test char-log-3 {a measure that gives no value fails} -body {
+    char::read_points [case capacitance_no_value.log] capacitance
+} -returnCodes error -match glob -result {garbled ngspice line: point rise 0 tin  qvdd*}
+
+test char-log-4 {a garbled value fails} -body {
+    char::read_points [case capacitance_garbled.log] capacitance
+} -returnCodes error -match glob -result {garbled ngspice line: point fall 0*qin oops*}
+
+test char-log-5 {a log that stops early fails} -body {
+    char::read_points [case capacitance_truncated.log] capacitance
+} -returnCodes error -result {the ngspice log stops before its last line (crow8 done)}
+
+test char-log-6 {an ngspice error fails} -body {
+    char::read_points [case capacitance_error.log] capacitance
+} -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
+
+test char-log-7 {a point that is missing fails} -body {
+    set points [char::read_points [case capacitance_missing_point.log] capacitance]
+    char::expect_points $points capacitance {{rise 0} {fall 0}}
+} -returnCodes error -result {ngspice gave no figures for the point 'fall 0' (1 of 2 points)}
+
+test char-log-8 {an empty log fails} -body {
+    char::read_points "" capacitance
+} -returnCodes error -result {the ngspice log stops before its last line (crow8 done)}
+
+test char-log-9 {a missing result fails} -body {
+    char::read_result [file join [temporaryDirectory] char-absent result.dict]
+} -returnCodes error -match glob -result {missing result *char-absent/result.dict}
+
+test char-log-10 {a garbled result fails} -body {
+    set path [makeFile "cell crow8_inv_1\nkind" char-garbled.dict]
+    char::read_result $path
+} -returnCodes error -match glob -result {garbled result *char-garbled.dict}
+
+# time step
+test char-step-1 {a point just past 10 ps is reported} -body {
+    char::step_report [char::read_points [case capacitance_step.log] capacitance]
+} -result {{fall edge in state 0 took a time step of 10.0001 ps, above 10 ps}}
+
+test char-step-2 {a point at exactly 10 ps is not} -body {
+    char::step_report [char::read_points [case capacitance_good.log] capacitance]
+} -result {}
+
+test char-step-3 {a table point past the limit names its slew and load} -body {
+    char::step_report [list {edge rise row 1 column 2 step 1.2e-11 tmax 1e-11}]
+} -result {{rise edge at slew 0.04 ns, load 10.0 fF took a time step of 12 ps, above 10 ps}}
+
+test char-step-4 {a deck whose step option is too large} -body {
+    char::deck_report "tran 1e-12 2e-09 0 1e-11\ntran 2e-12 2e-09 0 2e-11\ntran 1e-12 2e-09"
+} -result {{the deck line 'tran 2e-12 2e-09 0 2e-11' allows a time step above 10 ps} {the deck line 'tran 1e-12 2e-09' allows a time step above 10 ps}}
+
+test char-step-5 {every transient of an arc deck keeps to 10 ps, on one thread} -body {
+    set cell [char::describe $char::cells crow8_inv_1]
+    set deck [char::arc_deck crow8_inv_1 $cell typ_1p20V_25C $kit cell.spice {A Y VDD VSS} A-Y [dict get [char::runs $cell] A-Y]]
+    list [llength [regexp -all -inline -line {^tran .* 1e-11$} $deck]] [char::deck_report $deck] \
+        [string match "*set num_threads=1*" [char::spiceinit $kit]]
+} -result {50 {} 1}
+
+# runs through char.tcl
+test char-run-1 {a good log writes the result} -body {
+    lrange [run_char capacitance_good.log capacitance_A] 0 1
+} -result {0 1}
+
+test char-run-2 {a failed measure makes the run exit non-zero with no result} -body {
+    run_char capacitance_failed_measure.log capacitance_A
+} -match glob -result {1 0 {*ngspice failed: *failed!*}}
+
+test char-run-3 {ngspice that exits non-zero} -body {
+    set env(CROW8_NGSPICE_STATUS) 3
+    run_char capacitance_good.log capacitance_A
+} -cleanup {
+    unset env(CROW8_NGSPICE_STATUS)
+} -match glob -result {1 0 {*ngspice in * stopped*}}
+
+test char-run-4 {a point past the step limit fails the run} -body {
+    run_char capacitance_step.log capacitance_A
+} -match glob -result {1 0 {*broke the time-step limit: fall edge in state 0 took a time step of 10.0001 ps, above 10 ps*}}
+
+test char-run-5 {an output at the wrong level in a leakage state} -body {
+    run_char leakage_wrong_level.log leakage
+} -match glob -result {1 0 {*Y is at 0.61 V in state A, not at its level 0*}}
+
+test char-run-6 {a missing log} -body {
+    run_char absent.log capacitance_A
+} -match glob -result {1 0 *}
+
+test char-run-7 {a run the cell does not have} -body {
+    run_char capacitance_good.log B-Y
+} -match glob -result {1 0 {*crow8_inv_1 has no run 'B-Y'*}}
+
+# selection of the slowest side state
+test char-select-1 {the slower table wins in either order} -body {
+    set fast {{1 2} {3 4}}
+    set slow {{2 3} {4 5}}
+    list [char::slowest [list $fast $slow]] [char::slowest [list $slow $fast]]
+} -result {{{1 1} {1 1}} {{0 0} {0 0}}}
+
+test char-select-2 {point by point, and a tie keeps the first} -body {
+    char::slowest [list {{1 5} {3 3}} {{2 4} {3 1}}]
+} -result {{1 0} {0 0}}
+
+# a two-state arc through collect: fabricated results, each state slower in turn
+proc fabricate {folder cell delays} {
+    variable ::char::slews
+    variable ::char::loads
+    foreach {run facts} [char::runs $cell] {
+        set points {}
+        switch -- [dict get $facts kind] {
+            leakage {
+                foreach gmin {default 1e-15} {
+                    foreach state {0 1 2 3} {
+                        lappend points [list gmin $gmin state $state all 1e-10 supplies 1e-10 X 0]
+                    }
+                }
+            }
+            capacitance {
+                foreach state {0 1} {
+                    lappend points [list edge rise state $state qin -3e-15] [list edge fall state $state qin 3e-15]
+                }
+            }
+            arc {
+                foreach edge {rise fall} {
+                    for {set i 0} {$i < [llength $slews]} {incr i} {
+                        for {set j 0} {$j < [llength $loads]} {incr j} {
+                            set delay [expr {[dict get $delays $run $edge] + 1e-12 * $i}]
+                            lappend points [list edge $edge row $i column $j delay $delay slew [expr {2 * $delay}] \
+                                tin 2e-10 start 1e-10 stop 2e-9 qvdd [expr {-1e-15 * [dict get $delays $run $edge] / 1e-11}]]
+                        }
+                    }
+                }
+            }
+        }
+        char::write_dict [file join $folder sample_xor2 $run result.dict] \
+            [list cell sample_xor2 corner typ_1p20V_25C run $run kind [dict get $facts kind] seconds 0 points $points]
+    }
+}
+
+set xor2 {pins {A {direction input} B {direction input} X {direction output function A^B}}}
+
+test char-select-3 {the slower side state is kept, whichever state is slower} -body {
+    set results {}
+    foreach order {first second} {
+        set folder [makeDirectory char-collect-$order]
+        set slow 2e-11
+        set fast 1e-11
+        if {$order eq "second"} {
+            lassign [list $fast $slow] slow fast
+        }
+        fabricate $folder $xor2 [list A-X_B0 [list rise $slow fall $fast] A-X_B1 [list rise $slow fall $fast] \
+            B-X_A0 {rise 1e-11 fall 1e-11} B-X_A1 {rise 1e-11 fall 1e-11}]
+        set arc [lindex [dict get [char::collect [list sample_xor2 $xor2] sample_xor2 typ_1p20V_25C $folder] arcs] 0]
+        foreach table {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+            lappend results [lindex [dict get $arc $table] 0 0]
+        }
+        lappend results [dict get $arc sense]
+    }
+    set results
+} -result {0.02 0.04 0.0016798 0.02 0.04 0.0023998 non_unate 0.02 0.04 0.0016798 0.02 0.04 0.0023998 non_unate}
+
+test char-select-4 {the when keeps the slower state out} -body {
+    set folder [makeDirectory char-collect-when]
+    set cell [dict merge $xor2 {arcs {{pin X related A when B}}}]
+    fabricate $folder $cell {A-X_B1 {rise 1e-11 fall 1e-11}}
+    set arc [lindex [dict get [char::collect [list sample_xor2 $cell] sample_xor2 typ_1p20V_25C $folder] arcs] 0]
+    list [dict get $arc when] [lindex [dict get $arc cell_rise] 0 0]
+} -result {B 0.01}
+
+test char-select-5 {a missing run fails the collection} -body {
+    set folder [makeDirectory char-collect-missing]
+    fabricate $folder $xor2 {A-X_B0 {rise 1e-11 fall 1e-11} A-X_B1 {rise 1e-11 fall 1e-11}
+        B-X_A0 {rise 1e-11 fall 1e-11} B-X_A1 {rise 1e-11 fall 1e-11}}
+    file delete [file join $folder sample_xor2 A-X_B1 result.dict]
+    char::collect [list sample_xor2 $xor2] sample_xor2 typ_1p20V_25C $folder
+} -returnCodes error -match glob -result {missing result *A-X_B1/result.dict}
+
+# energy
+test char-energy-1 {a rising output gives up the load's CV2, a falling one does not} -body {
+    set point {qvdd -5e-15 tin 2e-10 start 1e-10 stop 2.1e-9}
+    list [format %.4g [char::energy $point 1.2 1e-15 rise 0 0]] [format %.4g [char::energy $point 1.2 1e-15 fall 0 0]]
+} -result {4.56e-15 6e-15}
+
+test char-energy-2 {never more than the charge that the supplies gave} -body {
+    format %.4g [char::energy {qvdd -0.2e-15 tin 2e-10 start 1e-10 stop 2.1e-9} 1.2 1e-15 rise 0 0]
+} -result 0
+
+test char-energy-3 {leakage on either side of the input's 50% point} -body {
+    format %.4g [char::energy {qvdd -1e-15 tin 1.1e-9 start 1e-10 stop 2.1e-9} 1.0 0 fall 1e-7 3e-7]
+} -result 6e-16
+
+# result file
+test char-dict-1 {one key a line, read back with dict get} -body {
+    set path [file join [makeDirectory char-written] result.dict]
+    char::write_dict $path {cell crow8_tie leakage {{when {} value 0.042}} arcs {}}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    list [llength [split [string trim $text] \n]] [dict get [lindex [dict get $text leakage] 0] when] [dict get $text arcs]
+} -result {3 {} {}}
+
+cleanupTests
