@@ -144,42 +144,42 @@ test char-kit-1 {the made-up kit nokit is refused} -body {
 } -returnCodes error -result {kit 'nokit' is not ihp-sg13g2: the characteriser knows only the models of ihp-sg13g2}
 
 test char-kit-2 {a run with the kit nokit exits non-zero} -body {
-    lrange [run_char capacitance_good.log capacitance_A --kit $nokit] 0 1
+    lrange [run_char capacitance_good.out capacitance_A --kit $nokit] 0 1
 } -result {1 0}
 
 test char-kit-3 {a run at an unknown corner exits non-zero} -body {
-    run_char capacitance_good.log capacitance_A --corner typ_1p20V_27C
+    run_char capacitance_good.out capacitance_A --corner typ_1p20V_27C
 } -match glob -result {1 0 {*corner 'typ_1p20V_27C' is not one of*}}
 
 # ngspice logs
 test char-log-1 {a good log gives every point} -body {
-    set points [char::read_points [case capacitance_good.log] capacitance]
+    set points [char::read_points [case capacitance_good.out] capacitance]
     char::expect_points $points capacitance {{rise 0} {fall 0}}
     list [llength $points] [dict get [lindex $points 1] qin]
 } -result {2 3.85157E-15}
 
 test char-log-2 {a failed measure fails} -body {
-    char::read_points [case capacitance_failed_measure.log] capacitance
+    char::read_points [case capacitance_failed_measure.out] capacitance
 } -returnCodes error -match glob -result {ngspice failed: Error: measure  tin  when(WHEN) : out of interval / *failed!*}
 
 test char-log-3 {a measure that gives no value fails} -body {
-    char::read_points [case capacitance_no_value.log] capacitance
+    char::read_points [case capacitance_no_value.out] capacitance
 } -returnCodes error -match glob -result {garbled ngspice line: point rise 0 tin  qvdd*}
 
 test char-log-4 {a garbled value fails} -body {
-    char::read_points [case capacitance_garbled.log] capacitance
+    char::read_points [case capacitance_garbled.out] capacitance
 } -returnCodes error -match glob -result {garbled ngspice line: point fall 0*qin oops*}
 
 test char-log-5 {a log that stops early fails} -body {
-    char::read_points [case capacitance_truncated.log] capacitance
+    char::read_points [case capacitance_truncated.out] capacitance
 } -returnCodes error -result {the ngspice log stops before its last line (crow8 done)}
 
 test char-log-6 {an ngspice error fails} -body {
-    char::read_points [case capacitance_error.log] capacitance
+    char::read_points [case capacitance_error.out] capacitance
 } -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
 
 test char-log-7 {a point that is missing fails} -body {
-    set points [char::read_points [case capacitance_missing_point.log] capacitance]
+    set points [char::read_points [case capacitance_missing_point.out] capacitance]
     char::expect_points $points capacitance {{rise 0} {fall 0}}
 } -returnCodes error -result {ngspice gave no figures for the point 'fall 0' (1 of 2 points)}
 
@@ -198,11 +198,11 @@ test char-log-10 {a garbled result fails} -body {
 
 # time step
 test char-step-1 {a point just past 10 ps is reported} -body {
-    char::step_report [char::read_points [case capacitance_step.log] capacitance]
+    char::step_report [char::read_points [case capacitance_step.out] capacitance]
 } -result {{fall edge in state 0 took a time step of 10.0001 ps, above 10 ps}}
 
 test char-step-2 {a point at exactly 10 ps is not} -body {
-    char::step_report [char::read_points [case capacitance_good.log] capacitance]
+    char::step_report [char::read_points [case capacitance_good.out] capacitance]
 } -result {}
 
 test char-step-3 {a table point past the limit names its slew and load} -body {
@@ -222,34 +222,34 @@ test char-step-5 {every transient of an arc deck keeps to 10 ps, on one thread} 
 
 # runs through char.tcl
 test char-run-1 {a good log writes the result} -body {
-    lrange [run_char capacitance_good.log capacitance_A] 0 1
+    lrange [run_char capacitance_good.out capacitance_A] 0 1
 } -result {0 1}
 
 test char-run-2 {a failed measure makes the run exit non-zero with no result} -body {
-    run_char capacitance_failed_measure.log capacitance_A
+    run_char capacitance_failed_measure.out capacitance_A
 } -match glob -result {1 0 {*ngspice failed: *failed!*}}
 
 test char-run-3 {ngspice that exits non-zero} -body {
     set env(CROW8_NGSPICE_STATUS) 3
-    run_char capacitance_good.log capacitance_A
+    run_char capacitance_good.out capacitance_A
 } -cleanup {
     unset env(CROW8_NGSPICE_STATUS)
 } -match glob -result {1 0 {*ngspice in * stopped*}}
 
 test char-run-4 {a point past the step limit fails the run} -body {
-    run_char capacitance_step.log capacitance_A
+    run_char capacitance_step.out capacitance_A
 } -match glob -result {1 0 {*broke the time-step limit: fall edge in state 0 took a time step of 10.0001 ps, above 10 ps*}}
 
 test char-run-5 {an output at the wrong level in a leakage state} -body {
-    run_char leakage_wrong_level.log leakage
+    run_char leakage_wrong_level.out leakage
 } -match glob -result {1 0 {*Y is at 0.61 V in state A, not at its level 0*}}
 
 test char-run-6 {a missing log} -body {
-    run_char absent.log capacitance_A
+    run_char absent.out capacitance_A
 } -match glob -result {1 0 *}
 
 test char-run-7 {a run the cell does not have} -body {
-    run_char capacitance_good.log B-Y
+    run_char capacitance_good.out B-Y
 } -match glob -result {1 0 {*crow8_inv_1 has no run 'B-Y'*}}
 
 # selection of the slowest side state
