@@ -42,6 +42,8 @@ $(TOOLHOME):
 include flow/netlist.mk
 include flow/layout.mk
 include char/char.mk
+include qa/qa.mk
+include flow/block.mk
 
 # area comes from the committed LEF, which [[rebuilt]] holds equal to the built one
 define lib_rule
@@ -58,7 +60,7 @@ build/verilog/%.v: build/lib/crow8_typ_1p20V_25C.lib flow/verilog.tcl char/liber
 test:
 	$(TCLSH) tests/all.tcl
 
-check: views test char-check
+check: views test char-check block block-report template-deck-block
 	signoff run signoff/crow8.toml
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]

@@ -685,6 +685,8 @@ proc liberty::cell_lines {result area} {
             lappend lines "      fall_capacitance : [format_number $fall];"
         } else {
             lappend lines "      function : \"[dict get $pin function]\";"
+            # the tables end at the largest load, so no output may be loaded past it
+            lappend lines "      max_capacitance : [format_number [lindex [dict get $result loads] end]];"
             foreach arc [dict get $result arcs] {
                 if {[dict get $arc pin] eq $name} {
                     lappend lines {*}[timing_lines $arc]
@@ -778,6 +780,7 @@ proc liberty::library {corner results areas} {
         "    temperature : $temp;" \
         "  \}" \
         "  default_operating_conditions : $corner;" \
+        "  default_max_transition : [format_number [lindex $slews end]];" \
         "  voltage_map (VDD, $vdd);" \
         "  voltage_map (VSS, 0);"
 
