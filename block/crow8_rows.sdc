@@ -5,8 +5,8 @@ set_output_delay 0.4 -clock virtual_clock [all_outputs]
 set_driving_cell -lib_cell crow8_buf_1 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
-# the Liberty files set no limits and the flow's metrics fail without them, so the
-# design takes the edges of the tables
+# limits at the edges of the Liberty tables; the flow's metrics step fails where a
+# limit is missing, and the Liberty files give no fanout limit
 set_max_transition 1.5 [current_design]
 set_max_capacitance 0.06 [current_design]
 set_max_fanout 8 [current_design]

@@ -4,10 +4,11 @@ Design review
 The table below keeps the findings DR1 to DR10 of *Design review of the
 crow8 plan* and shows what covers each of them in the project. Every fix is
 part of the plan in *crow8 architecture*. At this point the project builds the
-template, crow8_inv_1, crow8_tap, crow8_fill_1 and crow8_fill_2, and the
-sign-off run (``signoff run signoff/crow8.toml``) judges them with its drc,
-abutment, lvs, pex, lef and original checks. A finding whose covering part
-does not exist yet is marked not built yet, with the part that will cover it.
+template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1 and
+crow8_fill_2, their Liberty files at both corners and a first routed block, and
+the sign-off run (``signoff run signoff/crow8.toml``) judges them with every
+check of a cell library. A finding whose covering part does not exist yet is
+marked not built yet, with the part that will cover it.
 
 .. list-table:: Findings of the plan's design review
    :header-rows: 1
@@ -39,8 +40,11 @@ does not exist yet is marked not built yet, with the part that will cover it.
      - high
      - crow8_tap is also the endcap at both ends of every row, and every
        cell's LEF has SYMMETRY X Y.
-     - Not built yet: the routed block (signoff routed) and the template
-       deck's tap-reach rule. Every cell LEF already carries SYMMETRY X Y.
+     - signoff's routed check on the block, whose DRC of the routed GDS
+       with the kit's deck ran LU.a and LU.b with no error, and
+       ``make template-deck-block``, which runs the template deck's
+       tap-reach rule on the routed GDS. The platform's tapcell.tcl places
+       endcaps at both row ends, and every cell LEF carries SYMMETRY X Y.
    * - DR3
      - In a plain DC sweep a node fed through a lone pass device carries no
        load, so subthreshold conduction brings it close to its rail. A fixed
@@ -123,8 +127,9 @@ does not exist yet is marked not built yet, with the part that will cover it.
      - medium
      - The block's platform has its own make_tracks.tcl on the template
        grid, with the core origin on the site grid.
-     - Not built yet: the routed block (signoff routed) and the router's
-       violation count in the block report.
+     - The platform's own make_tracks.tcl, which refuses a core origin off
+       the site grid, and the detailed router's violation count in
+       reports/block.md (0 in the run that made it).
    * - DR10
      - The characterisation budget rests on the time step. A coarse step
        moves delays by about half of what signoff's arcs allow, and a fine

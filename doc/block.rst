@@ -1,0 +1,198 @@
+Routed block
+============
+
+The block crow8_rows shows that the library's cells place, route and sign off
+in rows. OpenROAD-flow-scripts places and routes it on crow8Site with a
+platform that the build assembles in build/platform/crow8/. The results are
+build/block/6_final.odb and build/block/6_final.gds. The figures of the run
+(die, core, utilisation, wire length, router violations, slack, taps and
+supply pins) are in the routed block report, reports/block.md, which
+flow/block_report.tcl writes from the results of ``make block``. This chapter
+does not repeat them.
+
+The plan's block of four 4-bit adders (*crow8 architecture*, section Block)
+waits for the adder cells and is listed in signoff/pending.
+
+Design
+------
+
+block/ holds the design and its flow configuration.
+
+.. list-table:: Files of the block
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Contents
+   * - block/crow8_rows.v
+     - The structural netlist of crow8_rows, written in crow8 cells. Each bit
+       of data_in passes through a crow8_buf_1 and a chain of crow8_inv_1 to
+       the same bit of data_out. Each crow8_tie drives one bit of high and
+       one bit of low.
+   * - block/crow8_rows.sdc
+     - A virtual clock with input and output delays, crow8_buf_1 as the
+       driving cell of the inputs, a load on the outputs, and design limits
+       at the edges of the Liberty tables.
+   * - block/config.mk
+     - The flow's design configuration. It names the netlist and the SDC,
+       sets the die and core area with the core origin on the site grid and
+       the placement density, and holds the settings that keep the netlist.
+   * - block/dont_touch.tcl
+     - Run by the flow after synthesis (POST_SYNTH_TCL). It connects the
+       supply pins and marks all nets and cells dont_touch.
+
+.. list-table:: Ports of crow8_rows
+   :header-rows: 1
+   :widths: 20 20 15 45
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - data_in
+     - input
+     - 8
+     - data into the buffered inverter chains
+   * - data_out
+     - output
+     - 8
+     - data_out = data_in, through the chains
+   * - high
+     - output
+     - 2
+     - HI of crow8_tie, constant 1
+   * - low
+     - output
+     - 2
+     - LO of crow8_tie, constant 0
+
+The netlist is kept as written. block/config.mk names it in
+SYNTH_NETLIST_FILES, so synthesis only copies it and maps nothing.
+dont_touch.tcl marks every net and cell dont_touch, and the resizer leaves
+such nets and cells alone. The configuration also turns off port buffering,
+timing-driven global placement, the repair of tie fanout in the floorplan,
+the timing repair after clock tree synthesis and the incremental repair in
+global routing. No flow step therefore adds, removes or resizes a cell of
+the netlist. The platform loads
+only the crow8 LEF and Liberty files, and no cell of the kit's library can
+enter the block. The only cells that the flow adds are crow8_tap in the
+floorplan and crow8_fill_1 and crow8_fill_2 at the end of routing.
+
+Platform
+--------
+
+``make block-platform`` assembles build/platform/crow8/ from the kit, the
+project and OpenROAD-flow-scripts. block/config.mk points PLATFORM_DIR to this
+folder.
+
+.. list-table:: Contents of build/platform/crow8/
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Path
+     - Source
+   * - lef/sg13g2_tech.lef
+     - the kit's technology LEF, linked from the kit's sg13g2_stdcell
+       library
+   * - lef/crow8_stdcell.lef
+     - one library LEF, made of the site LEF (lef/crow8_site.lef) and the
+       macro of each cell's LEF
+   * - lib/crow8_CORNER.lib
+     - the project's Liberty files, linked
+   * - gds/CELL.gds
+     - the built GDS of each cell, linked from build/gds/
+   * - config.mk, make_tracks.tcl, tapcell.tcl, pdn.tcl
+     - the project's platform scripts, copied from flow/platform/
+   * - template.tcl, crow8.template
+     - the template reader and the template, copied from flow/ for the
+       scripts to read
+   * - setRC.tcl, sg13g2.lyt, sg13g2.lyp, sg13g2.map, rcx_patterns.rules
+     - wire RC, KLayout technology and layer properties, GDS layer map and
+       extraction rules, linked from the ihp-sg13g2 platform of
+       OpenROAD-flow-scripts
+
+The platform's config.mk sets crow8Site as the placement site, crow8_tie as
+the tie cell, crow8_buf_1 as the smallest buffer and the clock tree buffer,
+crow8_tap as the tap, and crow8_fill_1 and crow8_fill_2 as fillers. Signals
+route on Metal2 to Metal5, and the block's pins are placed on Metal3 and
+Metal2. The flow times the slow corner. Antenna repair is turned off because
+the library has no antenna diode.
+
+Tracks
+~~~~~~
+
+make_tracks.tcl reads the site width, the row height and the track pitches
+and offset from the template. It first checks that the core origin, measured
+from the die origin, lies on a multiple of the site width in x and of the row
+height in y. A core origin off that grid stops the flow with error FLW 900. make_tracks
+counts from the die origin, so the script takes the track offsets modulo the
+pitch from the core origin. The tracks of Metal1 to Metal5 then fall on the
+template's tracks in every placed cell. TopMetal1 and TopMetal2 keep the
+tracks of the kit's platform.
+
+Taps
+~~~~
+
+tapcell.tcl places crow8_tap as the endcap at both ends of every row and as
+the tap inside the rows, at the tap distance of the Template chapter (section
+Tap cell). tapcell places the first inner tap one distance into each row, and
+the endcaps keep the ends of the rows within reach of a tap.
+
+Power grid
+~~~~~~~~~~
+
+pdn.tcl connects the VDD and VSS pins and builds one grid for the core.
+Metal1 followpins lie on the cells' rails with the rail width of the
+template. Straps of both supplies run on TopMetal1 and TopMetal2 and carry the
+block's supply pins. Metal1 is connected to TopMetal1, and TopMetal1 to
+TopMetal2. The grid has no ring, because the kit's platform sizes its ring for
+a core of 100 um or more.
+
+Running the flow
+----------------
+
+.. list-table:: Make targets of the block
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it does
+   * - ``make block-platform``
+     - assembles build/platform/crow8/
+   * - ``make block``
+     - assembles the platform, runs the flow in build/block/flow/ and copies
+       6_final.odb and 6_final.gds to build/block/
+   * - ``make block-report``
+     - writes reports/block.md from the routed database, with timing at the
+       slow corner on the parasitics that the flow extracted
+   * - ``make template-deck-block``
+     - runs the tap-reach rule of the template deck on
+       build/block/6_final.gds, as the QA kit chapter describes
+
+FLOW_HOME must name the flow folder of OpenROAD-flow-scripts. The flow's own
+make runs with one job, because its steps follow one another, and NUM_CORES
+(by default the machine's core count) is passed to its tools. Any change to
+the platform files or to block/ reruns the whole flow from an empty work
+folder. The flow's output goes to build/block/flow.log, and on a failure its
+last lines are printed.
+
+Two flow behaviours are worked around:
+
+- A given netlist makes the flow's own stage targets redo synthesis and all
+  stages after it. ``make block`` therefore runs the flow's ``place`` target
+  and then the later stages as ``do-cts``, ``do-route``, ``do-finish`` and
+  ``do-gds``, which check no dependency.
+- global_connect skips dont_touch cells. dont_touch.tcl therefore connects the
+  VDD and VSS pins with global_connect first and marks the cells dont_touch
+  afterwards.
+
+Sign-off
+--------
+
+signoff's routed check judges build/block/6_final.odb and
+build/block/6_final.gds, which the [routed] table of signoff/crow8.toml
+names. It requires that the block uses each row cell as it is now drawn and
+that the GDS passes the kit's DRC deck and LVS. The block's timing, antennas
+and density are not part of that check. ``make check`` routes the block,
+writes the report and runs ``make template-deck-block`` before it runs
+signoff.
