@@ -1,5 +1,5 @@
 set directory [file dirname [file normalize [info script]]]
-foreach part {setup logic deck measure check cells} {
+foreach part {expression setup logic deck measure check cells} {
     source [file join $directory $part.tcl]
 }
 
@@ -97,7 +97,7 @@ proc char::run {options} {
                 foreach state [char::vectors [char::pins $cell input]] {
                     lappend wanted [list $gmin $index]
                     foreach pin $outputs {
-                        set level [char::evaluate [char::parse [dict get $cell pins $pin function]] $state]
+                        set level [expression::evaluate [expression::parse [dict get $cell pins $pin function]] $state]
                         foreach point $points {
                             if {[dict get $point gmin] eq $gmin && [dict get $point state] == $index
                                     && abs([dict get $point $pin] - $level * $vdd) > 0.1 * $vdd} {
@@ -150,11 +150,11 @@ proc char::run {options} {
 }
 
 proc char::directions {cell run} {
-    set function [char::parse [dict get $cell pins [dict get $run pin] function]]
+    set function [expression::parse [dict get $cell pins [dict get $run pin] function]]
     set directions {}
     foreach edge [dict get $run edges] {
         set before [dict merge [dict get $run state] [list [dict get $run related] [expr {$edge eq "rise" ? 0 : 1}]]]
-        dict set directions $edge [expr {[char::evaluate $function $before] ? "fall" : "rise"}]
+        dict set directions $edge [expr {[expression::evaluate $function $before] ? "fall" : "rise"}]
     }
     return $directions
 }

@@ -142,7 +142,7 @@ proc char::arc_deck {name cell corner_name kit netlist ports run_name run {step 
     set vdd [dict get $corner vdd]
     set output [dict get $run pin]
     set related [dict get $run related]
-    set function [char::parse [dict get $cell pins $output function]]
+    set function [expression::parse [dict get $cell pins $output function]]
     set lines [char::header "$name $run_name at $corner_name" $kit $corner $netlist]
     lappend lines [char::instance $name $ports] {*}[char::fixture $cell $vdd]
     lappend lines [char::transient_options $vdd] .control
@@ -151,7 +151,7 @@ proc char::arc_deck {name cell corner_name kit netlist ports run_name run {step 
     }
     foreach edge [dict get $run edges] {
         set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
-        set direction [expr {[char::evaluate $function $before] ? "fall" : "rise"}]
+        set direction [expr {[expression::evaluate $function $before] ? "fall" : "rise"}]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 if {$only ne "" && [list $edge $i $j] ni $only} {
@@ -213,7 +213,7 @@ proc char::leakage_deck {name cell corner_name kit netlist ports} {
         }
         lappend lines .ends "x$index state$index"
         foreach pin $outputs {
-            set level [char::evaluate [char::parse [dict get $cell pins $pin function]] $state]
+            set level [expression::evaluate [expression::parse [dict get $cell pins $pin function]] $state]
             lappend lines ".nodeset v(x$index.[string tolower $pin])=[expr {$level * $vdd}]"
         }
         incr index

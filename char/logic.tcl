@@ -1,114 +1,5 @@
 namespace eval char {}
 
-# liberty boolean expressions
-proc char::parse {text} {
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|\S} $text]
-    foreach token $tokens {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])$} $token]} {
-            error "function '$text' holds '$token', which is not Liberty syntax"
-        }
-    }
-    set position 0
-    set tree [char::parse_or $tokens position $text]
-    if {$position < [llength $tokens]} {
-        error "function '$text' has '[lindex $tokens $position]' where it should end"
-    }
-    return $tree
-}
-
-proc char::parse_or {tokens positionName text} {
-    upvar 1 $positionName position
-    set tree [char::parse_and $tokens position $text]
-    while {[lindex $tokens $position] in {| +}} {
-        incr position
-        set tree [list or $tree [char::parse_and $tokens position $text]]
-    }
-    return $tree
-}
-
-# a term that follows another with no operator is an and, as in "A B"
-proc char::parse_and {tokens positionName text} {
-    upvar 1 $positionName position
-    set tree [char::parse_xor $tokens position $text]
-    while {1} {
-        set token [lindex $tokens $position]
-        if {$token in {& *}} {
-            incr position
-        } elseif {$token eq "" || $token in {| + ^ ) '}} {
-            break
-        }
-        set tree [list and $tree [char::parse_xor $tokens position $text]]
-    }
-    return $tree
-}
-
-proc char::parse_xor {tokens positionName text} {
-    upvar 1 $positionName position
-    set tree [char::parse_unary $tokens position $text]
-    while {[lindex $tokens $position] eq "^"} {
-        incr position
-        set tree [list xor $tree [char::parse_unary $tokens position $text]]
-    }
-    return $tree
-}
-
-proc char::parse_unary {tokens positionName text} {
-    upvar 1 $positionName position
-    set token [lindex $tokens $position]
-    if {$token eq "!"} {
-        incr position
-        return [list not [char::parse_unary $tokens position $text]]
-    }
-    if {$token eq "("} {
-        incr position
-        set tree [char::parse_or $tokens position $text]
-        if {[lindex $tokens $position] ne ")"} {
-            error "function '$text' lacks a closing parenthesis"
-        }
-        incr position
-    } elseif {$token in {0 1}} {
-        incr position
-        set tree [list constant $token]
-    } elseif {[regexp {^[A-Za-z_]} $token]} {
-        incr position
-        set tree [list pin $token]
-    } else {
-        error "function '$text' has '$token' where a pin, a constant or '(' should be"
-    }
-    while {[lindex $tokens $position] eq "'"} {
-        incr position
-        set tree [list not $tree]
-    }
-    return $tree
-}
-
-proc char::evaluate {tree values} {
-    switch -- [lindex $tree 0] {
-        constant {return [lindex $tree 1]}
-        pin {
-            set name [lindex $tree 1]
-            if {![dict exists $values $name]} {
-                error "pin $name has no value in [list $values]"
-            }
-            return [dict get $values $name]
-        }
-        not {return [expr {![char::evaluate [lindex $tree 1] $values]}]}
-        and {return [expr {[char::evaluate [lindex $tree 1] $values] && [char::evaluate [lindex $tree 2] $values]}]}
-        or {return [expr {[char::evaluate [lindex $tree 1] $values] || [char::evaluate [lindex $tree 2] $values]}]}
-        xor {return [expr {[char::evaluate [lindex $tree 1] $values] ^ [char::evaluate [lindex $tree 2] $values]}]}
-    }
-    error "unknown node [lindex $tree 0]"
-}
-
-proc char::names {tree} {
-    switch -- [lindex $tree 0] {
-        constant {return {}}
-        pin {return [list [lindex $tree 1]]}
-        not {return [char::names [lindex $tree 1]]}
-    }
-    return [lsort -unique [concat [char::names [lindex $tree 1]] [char::names [lindex $tree 2]]]]
-}
-
 # every assignment of the pins, the first pin most significant
 proc char::vectors {pins} {
     set vectors [list {}]
@@ -149,7 +40,7 @@ proc char::describe {cells name} {
     set inputs [char::pins $cell input]
     foreach output [char::pins $cell output] {
         set function [dict get $cell pins $output function]
-        foreach pin [char::names [char::parse $function]] {
+        foreach pin [expression::pins [expression::parse $function]] {
             if {$pin ni $inputs} {
                 error "function '$function' of $name/$output names $pin, which is not an input"
             }
@@ -162,7 +53,7 @@ proc char::defaults {cell} {
     set arcs {}
     set inputs [char::pins $cell input]
     foreach output [char::pins $cell output] {
-        set support [char::names [char::parse [dict get $cell pins $output function]]]
+        set support [expression::pins [expression::parse [dict get $cell pins $output function]]]
         foreach input $inputs {
             if {$input in $support} {
                 lappend arcs [dict create pin $output related $input when {}]
@@ -193,23 +84,23 @@ proc char::arcs {cell} {
         set output [dict get $arc pin]
         set related [dict get $arc related]
         set when [dict get $arc when]
-        set function [char::parse [dict get $cell pins $output function]]
+        set function [expression::parse [dict get $cell pins $output function]]
         set edges {rise fall}
         if {[dict exists $arc edges]} {
             set edges [dict get $arc edges]
         }
         set others [lsearch -all -inline -exact -not $inputs $related]
-        if {$when ne "" && $related in [char::names [char::parse $when]]} {
+        if {$when ne "" && $related in [expression::pins [expression::parse $when]]} {
             error "the when '$when' of arc $related to $output names its own related pin"
         }
         set cases {}
         set senses {}
         foreach state [char::vectors $others] {
-            if {$when ne "" && ![char::evaluate [char::parse $when] $state]} {
+            if {$when ne "" && ![expression::evaluate [expression::parse $when] $state]} {
                 continue
             }
-            set low [char::evaluate $function [dict merge $state [list $related 0]]]
-            set high [char::evaluate $function [dict merge $state [list $related 1]]]
+            set low [expression::evaluate $function [dict merge $state [list $related 0]]]
+            set high [expression::evaluate $function [dict merge $state [list $related 1]]]
             if {$low == $high} {
                 continue
             }

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {setup logic deck measure check cells} {
+foreach part {expression setup logic deck measure check cells} {
     source [file join $root char $part.tcl]
 }
 set cases [file join $root tests cases char]
@@ -52,18 +52,18 @@ test char-logic-1 {negation, and, or, xor and precedence} -body {
         1 {}
         0 {}
     } {
-        lappend results [char::evaluate [char::parse $text] $values]
+        lappend results [expression::evaluate [expression::parse $text] $values]
     }
     set results
 } -result {1 1 1 1 0 1 1 0}
 
 test char-logic-2 {a function that is not Liberty syntax} -body {
-    char::parse {A & (B | C}
-} -returnCodes error -result {function 'A & (B | C' lacks a closing parenthesis}
+    expression::parse {A & (B | C}
+} -returnCodes error -result {cannot parse 'A & (B | C' at its end}
 
 test char-logic-3 {a stray character} -body {
-    char::parse {A % B}
-} -returnCodes error -result {function 'A % B' holds '%', which is not Liberty syntax}
+    expression::parse {A % B}
+} -returnCodes error -result {cannot parse 'A % B' at '%'}
 
 test char-logic-4 {an output function that names a pin the cell lacks} -body {
     char::describe {wrong {pins {A {direction input} Y {direction output function !B}}}} wrong

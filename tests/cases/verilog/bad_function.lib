@@ -18,7 +18,7 @@ library (crow8_typ_1p20V_25C) {
     }
     pin (X) {
       direction : output;
-      function : "A + B";
+      function : "A % B";
     }
   }
 }
