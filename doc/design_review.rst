@@ -45,6 +45,8 @@ marked not built yet, with the part that will cover it.
        ``make template-deck-block``, which runs the template deck's
        tap-reach rule on the routed GDS. The platform's tapcell.tcl places
        endcaps at both row ends, and every cell LEF carries SYMMETRY X Y.
+       signoff's [[fault]] no_endcaps drops the endcaps from a copy, and the
+       tap-reach rule then fails on the rebuilt block.
    * - DR3
      - In a plain DC sweep a node fed through a lone pass device carries no
        load, so subthreshold conduction brings it close to its rail. A fixed

@@ -168,6 +168,16 @@ codes, on drawn cases and on rows of the built library cells. It runs under
        file, a text file, a truncated GDS, no NWell, no Activ, a garbled
        tap_reach, no arguments, and the deck run without a reach
 
+Planted fault
+-------------
+
+The [[fault]] entry no_endcaps of signoff/crow8.toml applies
+tests/faults/no_endcaps.patch to a copy of the project. The patch drops the
+endcaps from the platform's tapcell.tcl, so taps stand only inside the rows.
+The copy's block is routed again and ``make template-deck-block`` must then
+fail with the tap-reach rule's violations, which signoff's faults check
+confirms on every run.
+
 Checks not built yet
 --------------------
 
