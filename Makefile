@@ -15,8 +15,9 @@ TCLSH ?= tclsh
 TOOLHOME := $(CURDIR)/build/home
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-# cells whose views come from characterisation; the tap and fillers keep their drawn models
-TIMED_CELLS := crow8_inv_1 crow8_buf_1 crow8_tie
+# cells with no logic keep their drawn models, and signoff judges them by the rails bench
+NO_LOGIC_CELLS := crow8_tap crow8_fill_1 crow8_fill_2
+TIMED_CELLS := $(filter-out $(NO_LOGIC_CELLS),$(CELLS))
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -1,7 +1,5 @@
-CHAR_CORNERS := typ_1p20V_25C slow_1p08V_125C
-# cells with no logic, which signoff judges by the rails bench
-CHAR_IDLE := crow8_tap crow8_fill_1 crow8_fill_2
-CHAR_CELLS := $(filter-out $(CHAR_IDLE),$(CELLS))
+CHAR_CORNERS := $(CORNERS)
+CHAR_CELLS := $(TIMED_CELLS)
 CHAR := $(TCLSH) char/char.tcl
 CHAR_SOURCES := $(wildcard char/*.tcl)
 CHAR_CHECK_CORNER := typ_1p20V_25C

@@ -1,10 +1,10 @@
-source [file join [file dirname [file normalize [info script]]] expression.tcl]
+foreach part {setup expression} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
 
 namespace eval liberty {
-    variable corners {
-        typ_1p20V_25C   {process tt vdd 1.2 temp 25}
-        slow_1p08V_125C {process ss vdd 1.08 temp 125}
-    }
+    # the characteriser's own corner table
+    variable corners $::char::corners
     variable size 5
     variable result_keys {cell corner process vdd temp slews loads pins leakage arcs}
     variable arc_keys {pin related sense when cell_rise rise_transition cell_fall fall_transition rise_power fall_power}
