@@ -71,10 +71,13 @@ proc char::run_name {related output state} {
     return $name
 }
 
-# each side state in which an edge of the related pin moves the output is one case, and one run
+# each side state in which an edge of the related pin moves the output is one case, and one run;
+# a described arc keeps the slowest case that its when allows, and a default arc with several
+# cases becomes one arc for each, so that STA has the least delay as well as the greatest
 proc char::arcs {cell} {
     set inputs [char::pins $cell input]
-    if {[dict exists $cell arcs]} {
+    set described [dict exists $cell arcs]
+    if {$described} {
         set arcs [dict get $cell arcs]
     } else {
         set arcs [char::defaults $cell]
@@ -90,8 +93,16 @@ proc char::arcs {cell} {
             set edges [dict get $arc edges]
         }
         set others [lsearch -all -inline -exact -not $inputs $related]
-        if {$when ne "" && $related in [expression::pins [expression::parse $when]]} {
-            error "the when '$when' of arc $related to $output names its own related pin"
+        if {$when ne ""} {
+            set named [expression::pins [expression::parse $when]]
+            if {$related in $named} {
+                error "the when '$when' of arc $related to $output names its own related pin"
+            }
+            foreach pin $named {
+                if {$pin ni $inputs} {
+                    error "the when '$when' of arc $related to $output names $pin, which is not an input of the cell"
+                }
+            }
         }
         set cases {}
         set senses {}
@@ -113,6 +124,13 @@ proc char::arcs {cell} {
         }
         if {[llength $cases] == 0} {
             error "no side state lets $related move $output (when '$when')"
+        }
+        if {!$described && [llength $cases] > 1} {
+            foreach case $cases sense $senses {
+                lappend planned [dict create pin $output related $related when [char::condition [dict get $case state]] \
+                    sense $sense cases [list $case]]
+            }
+            continue
         }
         set senses [lsort -unique $senses]
         set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]

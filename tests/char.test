@@ -70,8 +70,8 @@ test char-logic-4 {an output function that names a pin the cell lacks} -body {
 } -returnCodes error -result {function '!B' of wrong/Y names B, which is not an input}
 
 test char-logic-5 {a cell without a description} -body {
-    char::describe $char::cells crow8_fa28_1
-} -returnCodes error -result {cell crow8_fa28_1 has no description in char/cells.tcl}
+    char::describe $char::cells crow8_fatg_1
+} -returnCodes error -result {cell crow8_fatg_1 has no description in char/cells.tcl}
 
 # arcs and side states
 test char-plan-1 {inverter: one negative arc, one run for it, leakage and capacitance} -body {
@@ -86,15 +86,35 @@ test char-plan-2 {buffer and tie} -body {
         [dict keys [char::runs [char::describe $char::cells crow8_tie]]]
 } -result {positive_unate {} leakage}
 
-test char-plan-3 {full adder: four side states for each sum arc and two for each carry arc} -body {
+test char-plan-3 {full adder: one arc for each side state, four for each sum arc and two for each carry arc} -body {
     set adder {pins {A {direction input} B {direction input} CI {direction input}
         S {direction output function A^B^CI} CO {direction output function A&B|A&CI|B&CI}}}
     set counts {}
     foreach arc [char::arcs $adder] {
-        lappend counts [dict get $arc pin][dict get $arc related] [llength [dict get $arc cases]] [dict get $arc sense]
+        dict incr counts [dict get $arc pin][dict get $arc related]
+        if {[llength [dict get $arc cases]] != 1} {
+            error "arc [dict get $arc related] to [dict get $arc pin] when [dict get $arc when] has several states"
+        }
     }
     list $counts [llength [lsearch -all -glob [dict keys [char::runs $adder]] *-*]]
-} -result {{SA 4 non_unate SB 4 non_unate SCI 4 non_unate COA 2 positive_unate COB 2 positive_unate COCI 2 positive_unate} 18}
+} -result {{SA 4 SB 4 SCI 4 COA 2 COB 2 COCI 2} 18}
+
+test char-plan-3a {each side state's arc names its state as the when and has its own sense} -body {
+    set adder {pins {A {direction input} B {direction input} CI {direction input}
+        S {direction output function A^B^CI} CO {direction output function A&B|A&CI|B&CI}}}
+    set found {}
+    foreach arc [char::arcs $adder] {
+        if {[dict get $arc related] eq "A"} {
+            lappend found [dict get $arc pin] [dict get $arc when] [dict get $arc sense]
+        }
+    }
+    set found
+} -result {S !B&!CI positive_unate S !B&CI negative_unate S B&!CI negative_unate S B&CI positive_unate CO !B&CI positive_unate CO B&!CI positive_unate}
+
+test char-plan-3b {a cell with one side state keeps one arc with no when} -body {
+    set cell {pins {A {direction input} B {direction input} X {direction output function A&B}}}
+    lmap arc [char::arcs $cell] {list [dict get $arc related] [dict get $arc when] [llength [dict get $arc cases]]}
+} -result {{A {} 1} {B {} 1}}
 
 test char-plan-4 {a when limits the side states} -body {
     set cell {pins {A {direction input} B {direction input} X {direction output function A^B}}
@@ -107,6 +127,16 @@ test char-plan-5 {a when may not name its own related pin} -body {
     char::arcs {pins {A {direction input} B {direction input} X {direction output function A&B}}
         arcs {{pin X related A when A&B}}}
 } -returnCodes error -result {the when 'A&B' of arc A to X names its own related pin}
+
+test char-plan-5a {a when that names a pin the cell does not have} -body {
+    char::arcs {pins {A {direction input} B {direction input} X {direction output function A&B}}
+        arcs {{pin X related A when D}}}
+} -returnCodes error -result {the when 'D' of arc A to X names D, which is not an input of the cell}
+
+test char-plan-5b {a when whose only state leaves the output where it is} -body {
+    char::arcs {pins {A {direction input} B {direction input} X {direction output function A&B}}
+        arcs {{pin X related A when !B}}}
+} -returnCodes error -result {no side state lets A move X (when '!B')}
 
 test char-plan-6 {only the edges an arc asks for} -body {
     set cell {pins {CLK {direction input} A {direction input} CO {direction output function CLK&A}}
@@ -301,7 +331,8 @@ proc fabricate {folder cell delays} {
 
 set xor2 {pins {A {direction input} B {direction input} X {direction output function A^B}}}
 
-test char-select-3 {the slower side state is kept, whichever state is slower} -body {
+test char-select-3 {a described arc with no when keeps the slower side state, whichever state is slower} -body {
+    set cell [dict merge $xor2 {arcs {{pin X related A when {}} {pin X related B when {}}}}]
     set results {}
     foreach order {first second} {
         set folder [makeDirectory char-collect-$order]
@@ -310,9 +341,9 @@ test char-select-3 {the slower side state is kept, whichever state is slower} -b
         if {$order eq "second"} {
             lassign [list $fast $slow] slow fast
         }
-        fabricate $folder $xor2 [list A-X_B0 [list rise $slow fall $fast] A-X_B1 [list rise $slow fall $fast] \
+        fabricate $folder $cell [list A-X_B0 [list rise $slow fall $fast] A-X_B1 [list rise $slow fall $fast] \
             B-X_A0 {rise 1e-11 fall 1e-11} B-X_A1 {rise 1e-11 fall 1e-11}]
-        set arc [lindex [dict get [char::collect [list sample_xor2 $xor2] sample_xor2 typ_1p20V_25C $folder] arcs] 0]
+        set arc [lindex [dict get [char::collect [list sample_xor2 $cell] sample_xor2 typ_1p20V_25C $folder] arcs] 0]
         foreach table {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
             lappend results [lindex [dict get $arc $table] 0 0]
         }
@@ -320,6 +351,22 @@ test char-select-3 {the slower side state is kept, whichever state is slower} -b
     }
     set results
 } -result {0.02 0.04 0.0016798 0.02 0.04 0.0023998 non_unate 0.02 0.04 0.0016798 0.02 0.04 0.0023998 non_unate}
+
+test char-select-3a {two side states of unequal delay, in either order, each keep their own arc} -body {
+    set results {}
+    foreach {first second} {2e-11 1e-11 1e-11 2e-11} {
+        set folder [makeDirectory char-collect-states-$first]
+        fabricate $folder $xor2 [list A-X_B0 [list rise $first fall $first] A-X_B1 [list rise $second fall $second] \
+            B-X_A0 {rise 1e-11 fall 1e-11} B-X_A1 {rise 1e-11 fall 1e-11}]
+        foreach arc [dict get [char::collect [list sample_xor2 $xor2] sample_xor2 typ_1p20V_25C $folder] arcs] {
+            if {[dict get $arc related] eq "A"} {
+                lappend results [dict get $arc when] [dict get $arc sense] \
+                    [lindex [dict get $arc cell_rise] 0 0] [lindex [dict get $arc cell_fall] 0 0]
+            }
+        }
+    }
+    set results
+} -result {!B positive_unate 0.02 0.02 B negative_unate 0.01 0.01 !B positive_unate 0.01 0.01 B negative_unate 0.02 0.02}
 
 test char-select-4 {the when keeps the slower state out} -body {
     set folder [makeDirectory char-collect-when]
