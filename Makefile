@@ -1,4 +1,4 @@
-CELLS := crow8_inv_1 crow8_buf_1 crow8_tie crow8_tap crow8_fill_1 crow8_fill_2
+CELLS := crow8_inv_1 crow8_buf_1 crow8_tie crow8_tap crow8_fill_1 crow8_fill_2 crow8_fa28_1
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif

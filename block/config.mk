@@ -1,18 +1,19 @@
 project := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export DESIGN_NAME = crow8_rows
+export DESIGN_NAME = adders4
 export PLATFORM = crow8
 export PLATFORM_DIR = $(project)/build/platform/crow8
 
 # the netlist is already mapped to crow8 cells, so synthesis only copies it
-export SYNTH_NETLIST_FILES = $(project)/block/crow8_rows.v
+export SYNTH_NETLIST_FILES = $(project)/block/adders4.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
-export SDC_FILE = $(project)/block/crow8_rows.sdc
+export SDC_FILE = $(project)/block/adders4.sdc
 
-# 84 sites by 9 rows, the core origin on the 0.48 x 3.36 grid
-export DIE_AREA = 0 0 49.92 43.68
-export CORE_AREA = 4.80 6.72 45.12 36.96
-export PLACE_DENSITY = 0.45
+# 78 sites by 4 rows, the core origin on the 0.48 x 3.36 grid, and rows longer than the
+# tap distance, so that tapcell places inner taps as well as endcaps
+export DIE_AREA = 0 0 47.04 26.88
+export CORE_AREA = 4.80 6.72 42.24 20.16
+export PLACE_DENSITY = 0.50
 
 # the block keeps its netlist as written: no step may add, remove or resize a cell
 export POST_SYNTH_TCL = $(project)/block/dont_touch.tcl

@@ -9,4 +9,8 @@ set char::cells {
     crow8_tie {
         pins {HI {direction output function 1} LO {direction output function 0}}
     }
+    crow8_fa28_1 {
+        pins {A {direction input} B {direction input} CI {direction input}
+            S {direction output function A^B^CI} CO {direction output function (A&B)|(A&CI)|(B&CI)}}
+    }
 }

@@ -1,17 +1,19 @@
 Routed block
 ============
 
-The block crow8_rows shows that the library's cells place, route and sign off
-in rows. OpenROAD-flow-scripts places and routes it on crow8Site with a
-platform that the build assembles in build/platform/crow8/. The results are
-build/block/6_final.odb and build/block/6_final.gds. The figures of the run
-(die, core, utilisation, wire length, router violations, slack, taps and
-supply pins) are in the routed block report, reports/block.md, which
-flow/block_report.tcl writes from the results of ``make block``. This chapter
-does not repeat them.
+The block adders4 shows that the library's cells place, route and sign off
+in rows. It holds one 4-bit ripple-carry adder of crow8_fa28_1 with its input
+buffers, an inverter on the carry-out and a tie cell. OpenROAD-flow-scripts
+places and routes it on crow8Site with a platform that the build assembles in
+build/platform/crow8/. The results are build/block/6_final.odb and
+build/block/6_final.gds. The figures of the run (die, core, utilisation, wire
+length, router violations, slack, carry delay, taps and supply pins) are in
+the routed block report, reports/block.md, which flow/block_report.tcl writes
+from the results of ``make block``. This chapter does not repeat them.
 
-The plan's block of four 4-bit adders (*crow8 architecture*, section Block)
-waits for the adder cells and is listed in signoff/pending.
+The plan's block holds four 4-bit adders (*crow8 architecture*, section
+Block). The adders of crow8_fatg_1 and crow8_fa15_1 and the adder with the
+domino carry chain wait for their cells and are listed in signoff/pending.
 
 Design
 ------
@@ -24,12 +26,11 @@ block/ holds the design and its flow configuration.
 
    * - File
      - Contents
-   * - block/crow8_rows.v
-     - The structural netlist of crow8_rows, written in crow8 cells. Each bit
-       of data_in passes through a crow8_buf_1 and a chain of crow8_inv_1 to
-       the same bit of data_out. Each crow8_tie drives one bit of high and
-       one bit of low.
-   * - block/crow8_rows.sdc
+   * - block/adders4.v
+     - The structural netlist of adders4, written in crow8 cells. The adders
+       are instantiated by name, because ABC does not map a cell with two
+       outputs.
+   * - block/adders4.sdc
      - A virtual clock with input and output delays, crow8_buf_1 as the
        driving cell of the inputs, a load on the outputs, and design limits
        at the edges of the Liberty tables.
@@ -37,34 +38,96 @@ block/ holds the design and its flow configuration.
      - The flow's design configuration. It names the netlist and the SDC,
        sets the die and core area with the core origin on the site grid and
        the placement density, and holds the settings that keep the netlist.
+       The rows are longer than the tap distance, so tapcell places inner
+       taps as well as endcaps.
    * - block/dont_touch.tcl
      - Run by the flow after synthesis (POST_SYNTH_TCL). It connects the
        supply pins and marks all nets and cells dont_touch.
 
-.. list-table:: Ports of crow8_rows
+.. list-table:: Ports of adders4
    :header-rows: 1
-   :widths: 20 20 15 45
+   :widths: 25 15 10 50
 
    * - Port
      - Direction
      - Width
      - Function
-   * - data_in
+   * - a
      - input
-     - 8
-     - data into the buffered inverter chains
-   * - data_out
+     - 4
+     - first addend
+   * - b
+     - input
+     - 4
+     - second addend
+   * - carry_in
+     - input
+     - 1
+     - carry into bit 0
+   * - sum
      - output
-     - 8
-     - data_out = data_in, through the chains
+     - 4
+     - sum = a + b + carry_in, modulo 16
+   * - carry_out
+     - output
+     - 1
+     - carry out of bit 3
+   * - carry_out_inverted
+     - output
+     - 1
+     - complement of carry_out
    * - high
      - output
-     - 2
+     - 1
      - HI of crow8_tie, constant 1
    * - low
      - output
-     - 2
+     - 1
      - LO of crow8_tie, constant 0
+
+.. list-table:: Cells of adders4
+   :header-rows: 1
+   :widths: 30 17 53
+
+   * - Instances
+     - Cell
+     - Use
+   * - fa28_buffer_a_0 to fa28_buffer_a_3, fa28_buffer_b_0 to
+       fa28_buffer_b_3
+     - crow8_buf_1
+     - Each bit of a and b reaches its adder through its own buffer.
+   * - fa28_buffer_carry_in
+     - crow8_buf_1
+     - carry_in reaches the CI of fa28_bit_0 through this buffer. The
+       carry-in comes from a port, because OpenSTA finds no path from a tie
+       output.
+   * - fa28_bit_0 to fa28_bit_3
+     - crow8_fa28_1
+     - One bit each. The CO of each bit drives the CI of the next bit
+       directly, because the mirror adder's CO is a static CMOS output. The
+       CO of fa28_bit_3 is carry_out.
+   * - fa28_carry_inverter
+     - crow8_inv_1
+     - Drives carry_out_inverted from carry_out.
+   * - tie
+     - crow8_tie
+     - Drives high from HI and low from LO.
+
+The tie cell has no timing arc, and high and low lie on no path that the
+report measures. The instances and nets of the adder are named with the prefix
+fa28\_, so that the later adders can join the block with prefixes of their
+own.
+
+reports/block.md gives the delay of the ripple carry at the slow corner, read
+with OpenSTA from the routed database and the parasitics that the flow
+extracted. It gives two spans, each as a minimum and a maximum over the side
+states of the adder's arcs and both edges. The first runs from the port
+carry_in to the port carry_out, less the input delay, and includes the SDC's
+driving cell, fa28_buffer_carry_in and the wires. The second runs from the CI
+of fa28_bit_0 to the CO of fa28_bit_3 and holds only the four CI to CO arcs
+and the carry wires between them. flow/block_report.tcl stops with an error
+when OpenSTA finds no path from carry_in to carry_out, so a missing path is
+never reported as a delay.
 
 The netlist is kept as written. block/config.mk names it in
 SYNTH_NETLIST_FILES, so synthesis only copies it and maps nothing.
@@ -101,7 +164,7 @@ folder.
      - the project's Liberty files, linked
    * - gds/CELL.gds
      - the built GDS of each cell, linked from build/gds/
-   * - config.mk, make_tracks.tcl, tapcell.tcl, pdn.tcl
+   * - config.mk, make_tracks.tcl, tapcell.tcl, pdn.tcl, rail_vias.tcl
      - the project's platform scripts, copied from flow/platform/
    * - template.tcl, crow8.template
      - the template reader and the template, copied from flow/ for the
@@ -147,6 +210,14 @@ template. Straps of both supplies run on TopMetal1 and TopMetal2 and carry the
 block's supply pins. Metal1 is connected to TopMetal1, and TopMetal1 to
 TopMetal2. The grid has no ring, because the kit's platform sizes its ring for
 a core of 100 um or more.
+
+pdngen gives the Metal2 pad of each rail via its long overhang across the
+rail, and that pad comes within the kit's Metal2 spacing (M2.b) of the Metal2
+that crow8_fa28_1 draws near its top and bottom edges. rail_vias.tcl, which
+the flow runs after pdngen (POST_PDN_TCL), turns the Metal2 overhangs of the
+rail vias along the rail, as the kit's via rules allow. The detailed router
+does not report this spacing, and only the kit's DRC deck in signoff's routed
+check finds it.
 
 Running the flow
 ----------------

@@ -34,6 +34,12 @@ built now. Area is the width times the row height.
      - 1.44
      - 4.8384
      - CORE
+   * - crow8_fa28_1
+     - S = A ^ B ^ CI, CO = maj(A, B, CI)
+     - 17
+     - 8.16
+     - 27.4176
+     - CORE
    * - crow8_tap
      - well and substrate ties
      - 2
@@ -59,8 +65,9 @@ crow8_tap ties the NWell and the substrate of the row. Every cell carries the
 NWell and pSD bands of the template at the same heights, so any two cells
 abut in any order and flip.
 
-The cells are not characterised yet, so this chapter gives no timing,
-capacitance or power figures.
+Every logic cell is characterised at both corners (Characterisation
+chapter), and its timing, capacitance and power are in lib/crow8_CORNER.lib.
+This chapter gives only the figures that chose a cell's sizes.
 
 crow8_inv_1
 -----------
@@ -264,6 +271,422 @@ microseconds or more, and longest when cold, so a design must not rely on the
 tie cell to recover from a disturbance faster than that. No committed bench
 measures this yet.
 
+crow8_fa28_1
+------------
+
+crow8_fa28_1 is the conventional 28-transistor CMOS full adder of *Design and
+analysis of a low-power and low-area full adder circuit using 45 nm CMOS
+technology* (sections 4.1 and 5.1), drawn as a mirror adder. The paper's
+figure is not in its text, so the table below is the project's reading of it.
+A carry stage drives the inner node cob = !CO from A, B and CI, a sum stage
+drives sb = !S from A, B, CI and cob, and two inverters restore S and CO. The
+pull-up network of each stage has the same series and parallel structure as
+its pull-down network, so N and P devices of one gate share a poly column.
+
+.. list-table:: crow8_fa28_1 pins
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - addend bits
+   * - CI
+     - input
+     - carry in
+   * - S
+     - output
+     - S = A ^ B ^ CI
+   * - CO
+     - output
+     - CO = (A & B) | (A & CI) | (B & CI)
+   * - VDD
+     - inout
+     - supply, rail on the top edge
+   * - VSS
+     - inout
+     - ground, rail on the bottom edge
+
+.. list-table:: crow8_fa28_1 transistors (L = 0.13 um, one finger each)
+   :header-rows: 1
+   :widths: 9 8 7 9 9 7 51
+
+   * - Device
+     - Type
+     - Gate
+     - Drain
+     - Source
+     - W (um)
+     - Role
+   * - MN1
+     - nmos
+     - A
+     - n1
+     - VSS
+     - 0.74
+     - carry stage, parallel pair A | B to VSS
+   * - MN2
+     - nmos
+     - B
+     - n1
+     - VSS
+     - 0.74
+     - carry stage, parallel pair A | B to VSS
+   * - MN3
+     - nmos
+     - CI
+     - cob
+     - n1
+     - 0.74
+     - carry stage, pulls cob low when CI and (A or B) are high
+   * - MN4
+     - nmos
+     - A
+     - cob
+     - n2
+     - 0.74
+     - carry stage, series pair A & B
+   * - MN5
+     - nmos
+     - B
+     - n2
+     - VSS
+     - 0.74
+     - carry stage, series pair A & B
+   * - MP1
+     - pmos
+     - A
+     - p1
+     - VDD
+     - 1.12
+     - carry stage, parallel pair to VDD
+   * - MP2
+     - pmos
+     - B
+     - p1
+     - VDD
+     - 1.12
+     - carry stage, parallel pair to VDD
+   * - MP3
+     - pmos
+     - CI
+     - cob
+     - p1
+     - 1.12
+     - carry stage, pulls cob high when CI and (A or B) are low
+   * - MP4
+     - pmos
+     - A
+     - cob
+     - p2
+     - 1.12
+     - carry stage, series pair
+   * - MP5
+     - pmos
+     - B
+     - p2
+     - VDD
+     - 1.12
+     - carry stage, series pair
+   * - MN6, MN7, MN8
+     - nmos
+     - A, B, CI
+     - n3
+     - VSS
+     - 0.74
+     - sum stage, parallel triple A | B | CI to VSS
+   * - MN9
+     - nmos
+     - cob
+     - sb
+     - n3
+     - 0.74
+     - sum stage, pulls sb low when !CO and (A or B or CI)
+   * - MN10
+     - nmos
+     - A
+     - sb
+     - n4
+     - 0.74
+     - sum stage, series triple A & B & CI
+   * - MN11
+     - nmos
+     - CI
+     - n4
+     - n5
+     - 0.74
+     - sum stage, series triple, middle device
+   * - MN12
+     - nmos
+     - B
+     - n5
+     - VSS
+     - 0.74
+     - sum stage, series triple
+   * - MP6, MP7, MP8
+     - pmos
+     - A, B, CI
+     - p3
+     - VDD
+     - 1.12
+     - sum stage, parallel triple to VDD
+   * - MP9
+     - pmos
+     - cob
+     - sb
+     - p3
+     - 1.12
+     - sum stage, pulls sb high when CO and not (A and B and CI)
+   * - MP10
+     - pmos
+     - A
+     - sb
+     - p4
+     - 1.12
+     - sum stage, series triple
+   * - MP11
+     - pmos
+     - CI
+     - p4
+     - p5
+     - 1.12
+     - sum stage, series triple, middle device
+   * - MP12
+     - pmos
+     - B
+     - p5
+     - VDD
+     - 1.12
+     - sum stage, series triple
+   * - MN13, MP13
+     - nmos, pmos
+     - cob
+     - CO
+     - VSS, VDD
+     - 0.74, 1.12
+     - output inverter of the carry
+   * - MN14, MP14
+     - nmos, pmos
+     - sb
+     - S
+     - VSS, VDD
+     - 0.74, 1.12
+     - output inverter of the sum
+
+Sizes
+~~~~~
+
+Every NMOS is 0.74 um and every PMOS 1.12 um wide, the sizes of
+crow8_inv_1. The output inverters therefore give S and CO the rise and fall
+balance of crow8_inv_1 into the same load. The stages were sized in a
+sizing run on the extracted netlist of the finished layout: the widths of one
+group of devices were scaled in build/extracted/crow8_fa28_1.spice
+(diffusion areas and perimeters with them, wiring unchanged), every input
+edge was applied in every side state with a 40 ps slew at typ_1p20V_25C, and
+each output carried 6 fF. The delays are the worst and the pin capacitance
+the largest charge that an input's source gave over 2 ns, divided by VDD.
+The run's script was not kept in the project, and its figures are not those
+of the Liberty file, whose pin capacitance is taken at 0.5 fF.
+
+.. list-table:: Sizing run of crow8_fa28_1 at typ_1p20V_25C, 40 ps slew, 6 fF (ps, and pin capacitance in fF)
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Widths (um)
+     - CO fall
+     - CO rise
+     - S fall
+     - S rise
+     - Pin A, B, CI
+   * - all at 0.74 and 1.12 (chosen)
+     - 145
+     - 120
+     - 197
+     - 212
+     - 11.3, 12.0, 8.2
+   * - carry NMOS 0.55
+     - 140
+     - 145
+     - 219
+     - 209
+     - 11.0, 11.5, 8.0
+   * - carry NMOS 1.04
+     - 156
+     - 101
+     - 181
+     - 220
+     - 12.0, 12.8, 8.7
+   * - carry PMOS 0.84
+     - 173
+     - 116
+     - 195
+     - 239
+     - 10.9, 11.5, 8.1
+   * - sum NMOS 1.04
+     - 149
+     - 123
+     - 212
+     - 196
+     - 12.3, 12.9, 9.1
+   * - sum NMOS 0.55
+     - 143
+     - 118
+     - 188
+     - 231
+     - 10.7, 11.5, 7.9
+   * - sum PMOS 0.84
+     - 143
+     - 118
+     - 217
+     - 203
+     - 10.7, 11.5, 7.8
+   * - output inverters 0.55 and 0.84
+     - 149
+     - 124
+     - 196
+     - 208
+     - 11.3, 12.0, 8.2
+
+The carry stage has two devices in series on each side. Its PMOS is kept at
+the full width of one finger, because at 0.84 um the rising cob (CO falling)
+slows by 28 ps and the worst sum edge by 27 ps. A narrower carry NMOS
+balances CO but moves the worst sum edge from 212 to 219 ps, and a wider one
+speeds the CO rise only. The sum stage has three devices in series. A 1.04 um
+NMOS there leaves the worst edge at 212 ps and adds about 1 fF to every pin,
+and 0.55 um slows the sum rise to 231 ps. Smaller output inverters gain 4 ps
+on the worst edge at this load, but give S and CO less drive than
+crow8_inv_1 into larger loads. The worst edge is a sum edge in every row,
+because the sum stage waits for cob.
+
+Layout
+~~~~~~
+
+The cell is 17 sites wide (8.16 um, 27.42 um²). Both diffusion rows follow
+one Euler ordering, so every gate is a straight poly column over an NMOS and
+a PMOS. From the left edge the gate columns carry cob, B, A, CI, A and B in
+the carry stage, and B, A, CI, cob, A, CI and B in the sum stage, then sb.
+The NMOS nodes between them are CO, VSS, n2, cob, n1, VSS and n1, then,
+after the one diffusion break, VSS, n3, VSS, n3, sb, n4, n5, VSS and S. n2,
+n4 and n5 are the uncontacted nodes of the series stacks. The PMOS row
+repeats the order with VDD and p1 to p5. The output straps of CO and S sit
+at the two ends of the cell.
+
+The diffusion and poly need 7.73 um at least: the 14 columns at the
+contacted and uncontacted gate pitches of the kit's rules, the break (Act.b),
+the edge clearances, and 0.17 um more for the poly contact of the middle
+device of the three-device stack (MN11 and MP11), whose neighbours are at the
+uncontacted pitch. Of the 0.43 um that 17 sites leave above this floor,
+0.08 um keeps the poly contacts of the two output inverters' gates clear of
+the output straps, and 0.35 um widens the diffusion break so that S lands on
+an access point at the right edge.
+
+Inner nodes are contacted once, NMOS nodes at the bottom of their diffusion
+and PMOS nodes at the top, so that three Metal1 lines can cross the cell
+between them: B over the top of the NMOS row, CI over the bottom of the PMOS
+row and A between the two rows of poly contacts. The poly contact of each
+gate sits in the row that its input's line reaches without crossing another
+line, and A steps between the two rows at its own columns. The inner nets
+cob, sb, n1, n3, p1 and p3 are joined on Metal2, which keeps 0.36 um from
+the top and bottom edges (Template chapter).
+
+.. list-table:: Metal2 of crow8_fa28_1, an OBS in its LEF
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Net
+     - Shape (um)
+     - Router tracks taken
+   * - cob
+     - x 1.525 to 1.725 from y 0.36 to 3.00, with pads from x 1.475 to
+       1.775 at its ends, and y 1.54 to 1.74 from x 0.515 to 5.95
+     - the vertical track x = 1.68, the track x = 1.20 near the rails, and
+       every vertical track from x = 0.24 to 6.00 where it would cross
+       y 1.54 to 1.74
+   * - sb
+     - x 6.865 to 7.065 from y 0.36 to 3.00, with pads from x 6.815 to
+       7.115 at its ends, and y 1.54 to 1.74 from x 6.865 to 7.645
+     - the vertical track x = 6.96, and the tracks x = 7.44 and 7.92 where
+       they would cross y 1.54 to 1.74
+   * - n1, n3
+     - y 0.36 to 0.56, x 1.985 to 3.305 and 4.375 to 5.695
+     - vertical tracks from x = 1.68 to 3.60 and 4.08 to 6.00 near the
+       bottom rail
+   * - p1, p3
+     - y 2.80 to 3.00, x 1.985 to 3.305 and 4.375 to 5.695
+     - vertical tracks from x = 1.68 to 3.60 and 4.08 to 6.00 near the top
+       rail
+
+Of the 17 vertical Metal2 tracks over the cell, only x = 6.48 passes through
+it, so a router crosses the cell on Metal4. A track is taken where a wire of
+0.20 um on it would come within 0.21 um (M2.b) of the cell's Metal2. Every
+pin keeps an access point whose Metal2 landing is clear of the cell's
+Metal2.
+
+.. list-table:: Access points of crow8_fa28_1 (um)
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Pin
+     - Point
+     - Pin shape
+   * - A
+     - (6.48, 1.26)
+     - the line between the poly contact rows, widened to the landing near
+       its right end
+   * - B
+     - (3.60, 0.84)
+     - the line over the NMOS row, widened to the landing over the break
+   * - CI
+     - (4.08, 2.10)
+     - the line over the PMOS row, which holds the landing along its length
+   * - S
+     - (7.92, 2.52)
+     - the output strap at the right edge
+   * - CO
+     - (0.24, 2.52)
+     - the output strap at the left edge
+
+.. list-table:: Area per transistor
+   :header-rows: 1
+   :widths: 28 16 16 20 20
+
+   * - Cell
+     - Transistors
+     - Area (um²)
+     - Area per transistor (um²)
+     - Source
+   * - crow8_fa28_1
+     - 28
+     - 27.42
+     - 0.979
+     - 8.16 x 3.36, its LEF
+   * - crow8_inv_1
+     - 2
+     - 4.84
+     - 2.42
+     - 1.44 x 3.36, its LEF
+   * - sg13g2_inv_1
+     - 2
+     - 5.44
+     - 2.72
+     - 1.44 x 3.78, the kit's LEF
+
+The areas are the PR boundaries of the LEF files, which signoff's lvs check
+reports as the cells' area_um2.
+
+Arcs
+~~~~
+
+Each of the 12 sum arcs and 6 carry arcs has one timing arc for each side
+state in which the related input moves the output, each with its own
+``when`` (Characterisation chapter). The sum from A is positive-unate when
+B = CI and negative-unate otherwise. STA therefore has the least and the
+greatest delay of every input, and tests/sta.test shows that OpenSTA's
+minimum and maximum paths through the cell are the table entries of the
+states that give them.
+
 crow8_tap
 ---------
 
@@ -339,9 +762,6 @@ reading of the sections named.
    * - Cell
      - Function
      - Style
-   * - crow8_fa28_1
-     - full adder (S, CO)
-     - 28-transistor mirror adder (section 4.1 of the paper)
    * - crow8_fatg_1
      - full adder (S, CO)
      - 20-transistor transmission-gate adder (section 4.2 of the paper)

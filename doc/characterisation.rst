@@ -117,24 +117,27 @@ before the edge does not count. Each run checks that the output ends within
 Arcs and side states
 --------------------
 
-Every output has one arc from each input that its function depends on, with
-an empty ``when``. The other inputs of an arc take every side state in which
-an edge of the related input moves the output, and each such state is one
-run holding both input edges over all 25 grid points. The sense is
-positive_unate or negative_unate where every state agrees and non_unate
-otherwise. A full adder therefore has 18 arc runs: four states for each sum
-arc and two for each carry arc.
+The other inputs of an arc take every side state in which an edge of the
+related input moves the output, and each such state is one run holding both
+input edges over all 25 grid points. Where an output has more than one such
+state for an input, each state becomes a timing arc of its own, with the
+state as its ``when`` in Liberty syntax (``!B&CI``) and the sense of that
+state, so STA has the least delay as well as the greatest and hold checks
+are not optimistic. Where there is one state, the arc has no ``when``. A full
+adder therefore has 18 arc runs and 18 timing arcs: four states for each sum
+arc and two for each carry arc. The sum from A of crow8_fa28_1 is
+positive_unate when B = CI and negative_unate otherwise.
 
 A cell can list its arcs in char/cells.tcl instead, each with its own
-``when``, and then only the states that the ``when`` allows are used. One arc
-per side state, each with the state as its ``when``, reuses the same runs.
-An arc may also name the input edges it measures (``edges rise``), for cells
-such as domino logic whose inputs are monotonic. A cell that needs a longer
-run gives ``settle`` as a base time and a time per farad.
-
-At each grid point the table keeps the slowest delay among the states and
-edges that give that output edge. Where delays are equal the first state is
-kept. The slew and the energy at that point come from the same state.
+``when``, and then only the states that the ``when`` allows are used. Such an
+arc keeps, at each grid point, the slowest delay among its states and the
+edges that give that output edge, and the slew and the energy at that point
+come from the same state. Where delays are equal the first state is kept. A
+described arc may also name the input edges it measures (``edges rise``), for
+cells such as domino logic whose inputs are monotonic. A ``when`` that names
+a pin the cell lacks, or its own related pin, or whose states never let the
+related input move the output, is refused. A cell that needs a longer run
+gives ``settle`` as a base time and a time per farad.
 
 Leakage
 -------
@@ -304,7 +307,13 @@ no arcs and is passed over.
      - 12.474
      - 12.462
 
-The differences stay below 0.02 ps because trtol = 0.15 already shortens the
+For crow8_fa28_1 the point is the per-state arc from A to S when !B&!CI,
+compared with a separate 1 ps run of the extracted netlist in that state.
+In ``make char-check`` at typ_1p20V_25C the table gave 70.925 ps (cell_rise),
+19.165 ps (rise_transition), 134.640 ps (cell_fall) and 27.336 ps
+(fall_transition) against 70.918, 19.136, 134.634 and 27.203 ps.
+
+The differences stay below 0.2 ps because trtol = 0.15 already shortens the
 steps on every edge. The 10 ps limit binds between edges.
 
 The same target compares the capacitance of crow8_inv_1 A at the typical
@@ -416,7 +425,9 @@ The copy was removed afterwards.
      - every point, each from the operating point of its start state
    * - Side states
      - the slowest that the ``when`` allows
-     - the slowest at each grid point
+     - one arc for each state, so the slowest that a ``when`` allows is that
+       state (signoff's arcs check passed 240 items with crow8_fa28_1's per
+       state arcs at both corners)
    * - Leakage
      - all sources, one instance for each state, operating point at the
        default gmin and at 1e-15, nodeset on the outputs
@@ -443,6 +454,9 @@ the split between the two edges is the characteriser's own.
 Run time
 --------
 
-With ``make -j8 char`` on crow8_inv_1, crow8_buf_1 and crow8_tie, each corner
-takes about 3 s of wall time for 7 runs and 6.5 to 7 s of ngspice. With
-``make -j1`` each corner takes 6 to 6.5 s.
+Each corner has 29 runs: 7 for crow8_inv_1, crow8_buf_1 and crow8_tie, and
+22 for crow8_fa28_1 (leakage, three pin capacitances and 18 arcs). An arc run
+of crow8_fa28_1 takes 13 to 30 s of ngspice. With ``make -j2 char`` the two
+corners shared two cores and ended 372 s (typ_1p20V_25C, 400 s of ngspice)
+and 376 s (slow_1p08V_125C, 363 s of ngspice) after the start. .ci/run
+prints the wall time of each corner.

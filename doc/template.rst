@@ -111,6 +111,17 @@ Gate windows and edge clearances
 Wider devices take two fingers. A single finger already matches the kit's
 smallest drive (0.74 NMOS and 1.12 PMOS in sg13g2_inv_1).
 
+Metal2 inside a cell
+--------------------
+
+A cell may use Metal2 for inner nets, and its LEF then covers that Metal2
+with an OBS. Such Metal2 keeps 0.36 um from the cell's top and bottom edges.
+The block's power grid drops its rail vias onto the Metal1 rails, and pdngen
+points the long Metal2 overhang of each via across the rail, 0.145 um into
+the row on either side. 0.36 um keeps M2.b (0.21) to that overhang. The first
+routed run of crow8_fa28_1, whose Metal2 then came to 0.31 um of the edges,
+failed M2.b at 0.165 um in signoff's routed check.
+
 Tap cell
 --------
 

@@ -1,8 +1,10 @@
 BLOCK_PLATFORM := build/platform/crow8
 BLOCK_WORK := build/block/flow
 BLOCK_VARIANT := base
-BLOCK_RESULTS := $(BLOCK_WORK)/results/crow8/crow8_rows/$(BLOCK_VARIANT)
-BLOCK_LOGS := $(BLOCK_WORK)/logs/crow8/crow8_rows/$(BLOCK_VARIANT)
+# must equal DESIGN_NAME in block/config.mk, which names the flow's result folders
+BLOCK_DESIGN := adders4
+BLOCK_RESULTS := $(BLOCK_WORK)/results/crow8/$(BLOCK_DESIGN)/$(BLOCK_VARIANT)
+BLOCK_LOGS := $(BLOCK_WORK)/logs/crow8/$(BLOCK_DESIGN)/$(BLOCK_VARIANT)
 NUM_CORES ?= $(shell nproc)
 
 # the project's own scripts, the kit's technology and the ORFS platform's stream-out and RC files
@@ -18,7 +20,7 @@ PLATFORM_FILES := $(PLATFORM_SCRIPTS:%=$(BLOCK_PLATFORM)/%) \
 	$(CELLS:%=$(BLOCK_PLATFORM)/gds/%.gds)
 CELL_LEFS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-BLOCK_SOURCES := block/config.mk block/crow8_rows.v block/crow8_rows.sdc block/dont_touch.tcl flow/block.mk
+BLOCK_SOURCES := block/config.mk block/$(BLOCK_DESIGN).v block/$(BLOCK_DESIGN).sdc block/dont_touch.tcl flow/block.mk
 
 # the flow's steps follow one another, so its make runs one job
 ORFS := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \

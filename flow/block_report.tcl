@@ -30,6 +30,66 @@ read_spef [file join $::env(FLOW_RESULTS) 6_final.spef]
 set slack [expr {[sta::worst_slack_cmd max] * 1e9}]
 set period [expr {[[lindex [all_clocks] 0] period] * 1e9}]
 
+# ripple carry, from the carry-in port to the carry-out port
+proc port_named {name} {
+  set ports [get_ports -quiet $name]
+  if {[llength $ports] != 1} {
+    fail "the block has no port $name"
+  }
+  return $ports
+}
+
+proc carry_path {min_max} {
+  set ends [find_timing_paths -from [port_named carry_in] -to [port_named carry_out] -path_delay $min_max]
+  if {[llength $ends] == 0} {
+    fail "STA finds no $min_max path from carry_in to carry_out"
+  }
+  set points [get_property [lindex $ends 0] points]
+  set first [lindex $points 0]
+  set last [lindex $points end]
+  if {[get_full_name [$first pin]] ne "carry_in" || [get_full_name [$last pin]] ne "carry_out"} {
+    fail "the $min_max carry path runs from [get_full_name [$first pin]] to [get_full_name [$last pin]]"
+  }
+
+  # the adders' carry pins on the path
+  set carry_in_point ""
+  set carry_out_point ""
+  set stages {}
+  foreach point $points {
+    set pin [$point pin]
+    if {[get_property $pin is_port]} {
+      continue
+    }
+    set cell [get_cells -of_objects $pin]
+    switch [get_property $pin lib_pin_name] {
+      CI {
+        if {$carry_in_point eq ""} {
+          set carry_in_point $point
+        }
+      }
+      CO {
+        set carry_out_point $point
+        lappend stages [get_full_name $cell] [get_property $cell ref_name]
+      }
+    }
+  }
+  if {$carry_in_point eq "" || $carry_out_point eq ""} {
+    fail "the $min_max carry path passes no CI and CO pins of an adder"
+  }
+
+  set input_delay [expr {[$first arrival] * 1e9}]
+  set ports [expr {[$last arrival] * 1e9 - $input_delay}]
+  set chain [expr {([$carry_out_point arrival] - [$carry_in_point arrival]) * 1e9}]
+  if {$ports <= 0 || $chain <= 0} {
+    fail "the $min_max carry path has no delay"
+  }
+  return [dict create ports $ports chain $chain input_delay $input_delay \
+    edge [expr {[$last edge] eq "^" ? "rising" : "falling"}] stages $stages \
+    from [get_full_name [$carry_in_point pin]] to [get_full_name [$carry_out_point pin]]]
+}
+set carry_max [carry_path max]
+set carry_min [carry_path min]
+
 set block [ord::get_db_block]
 set units [expr {double([$block getDbUnitsPerMicron])}]
 set die [$block getDieArea]
@@ -165,6 +225,17 @@ lappend lines "| Worst setup slack | [format %.3f $slack] ns at a period of [for
 lappend lines "| Taps | $endcaps endcaps and $inner_taps inner taps |"
 lappend lines "| Largest gap between taps along a rail | [microns $largest_gap(VDD)] um at VDD (NWell), [microns $largest_gap(VSS)] um at VSS (substrate) |"
 lappend lines "| Supply pins | [expr {$supply_pins - $loose}] of $supply_pins on their supply net, [expr {[llength $whole] ? [join $whole { and }] : {no net}}] in one piece |"
+lappend lines ""
+lappend lines "## Carry chain"
+lappend lines ""
+set stages [dict get $carry_max stages]
+set masters [lsort -unique [dict values $stages]]
+lappend lines "The ripple carry runs from the port carry_in through the input buffer and the CI to CO arcs of [expr {[llength $stages] / 2}] adders ([join [dict keys $stages] {, }], all [join $masters { and }]) to the port carry_out. OpenSTA reads the delays at the slow corner from the routed database with the parasitics that the flow extracted. The maximum takes the slowest side state (`when`) of each arc and the slower output edge, the minimum the fastest and the faster."
+lappend lines ""
+lappend lines "| Span | Minimum (ns) | Maximum (ns) |"
+lappend lines "|---|---|---|"
+lappend lines "| carry_in to carry_out, less the input delay of [format %.2f [dict get $carry_max input_delay]] ns: the SDC's driving cell on carry_in, the input buffer, the adders and the wires | [format %.3f [dict get $carry_min ports]] ([dict get $carry_min edge]) | [format %.3f [dict get $carry_max ports]] ([dict get $carry_max edge]) |"
+lappend lines "| [dict get $carry_max from] to [dict get $carry_max to]: the adders' CI to CO arcs and the carry wires between them, without the input buffer | [format %.3f [dict get $carry_min chain]] | [format %.3f [dict get $carry_max chain]] |"
 lappend lines ""
 lappend lines "## Cells"
 lappend lines ""

@@ -14,7 +14,7 @@ define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 # followpins on the cells' rails
 add_pdn_stripe -grid {grid} -layer {Metal1} -width [dict get $template rail_width] -followpins
 
-# straps, two of each supply on each top metal
+# straps of both supplies on each top metal
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {20.16} -offset {4.8}
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.2} -pitch {15.12} -offset {3.36}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}

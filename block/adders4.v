@@ -1,0 +1,37 @@
+module adders4 (a, b, carry_in, sum, carry_out, carry_out_inverted, high, low);
+  input [3:0] a;
+  input [3:0] b;
+  input carry_in;
+  output [3:0] sum;
+  output carry_out;
+  output carry_out_inverted;
+  output high;
+  output low;
+
+  wire [3:0] fa28_a;
+  wire [3:0] fa28_b;
+  wire [3:0] fa28_carry;
+
+  // fa28 input buffers
+  crow8_buf_1 fa28_buffer_a_0 (.A(a[0]), .X(fa28_a[0]));
+  crow8_buf_1 fa28_buffer_a_1 (.A(a[1]), .X(fa28_a[1]));
+  crow8_buf_1 fa28_buffer_a_2 (.A(a[2]), .X(fa28_a[2]));
+  crow8_buf_1 fa28_buffer_a_3 (.A(a[3]), .X(fa28_a[3]));
+  crow8_buf_1 fa28_buffer_b_0 (.A(b[0]), .X(fa28_b[0]));
+  crow8_buf_1 fa28_buffer_b_1 (.A(b[1]), .X(fa28_b[1]));
+  crow8_buf_1 fa28_buffer_b_2 (.A(b[2]), .X(fa28_b[2]));
+  crow8_buf_1 fa28_buffer_b_3 (.A(b[3]), .X(fa28_b[3]));
+  crow8_buf_1 fa28_buffer_carry_in (.A(carry_in), .X(fa28_carry[0]));
+
+  // fa28 ripple chain
+  crow8_fa28_1 fa28_bit_0 (.A(fa28_a[0]), .B(fa28_b[0]), .CI(fa28_carry[0]), .S(sum[0]), .CO(fa28_carry[1]));
+  crow8_fa28_1 fa28_bit_1 (.A(fa28_a[1]), .B(fa28_b[1]), .CI(fa28_carry[1]), .S(sum[1]), .CO(fa28_carry[2]));
+  crow8_fa28_1 fa28_bit_2 (.A(fa28_a[2]), .B(fa28_b[2]), .CI(fa28_carry[2]), .S(sum[2]), .CO(fa28_carry[3]));
+  crow8_fa28_1 fa28_bit_3 (.A(fa28_a[3]), .B(fa28_b[3]), .CI(fa28_carry[3]), .S(sum[3]), .CO(carry_out));
+
+  // inverted carry-out
+  crow8_inv_1 fa28_carry_inverter (.A(carry_out), .Y(carry_out_inverted));
+
+  // constant outputs
+  crow8_tie tie (.HI(high), .LO(low));
+endmodule
