@@ -4,10 +4,11 @@ Design review
 The table below keeps the findings DR1 to DR10 of *Design review of the
 crow8 plan* and shows what covers each of them in the project. Every fix is
 part of the plan in *crow8 architecture*. At this point the project builds the
-template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1 and
-crow8_fill_2, their Liberty files at both corners and a first routed block, and
-the sign-off run (``signoff run signoff/crow8.toml``) judges them with every
-check of a cell library. A finding whose covering part does not exist yet is
+template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1,
+crow8_fill_2 and crow8_fa28_1, their Liberty files at both corners and the
+routed block adders4 with its crow8_fa28_1 adder, and the sign-off run
+(``signoff run signoff/crow8.toml``) judges them with every check of a cell
+library. A finding whose covering part does not exist yet is
 marked not built yet, with the part that will cover it.
 
 .. list-table:: Findings of the plan's design review
@@ -211,8 +212,77 @@ and the rule is covered.
      - The characteriser writes one timing arc per side state, each with its
        own ``when``, from the decks already planned, so STA has both the
        least and the greatest delay.
-     - Not built yet, because crow8_fa15_1, crow8_dcarry_1 and the
-       characteriser do not exist.
+     - Built for crow8_fa28_1: its 18 arcs are per state, tests/char.test
+       holds two states of unequal delay in both orders, a ``when`` naming
+       a missing pin and a ``when`` whose state does not move the output,
+       tests/sta.test shows OpenSTA's minimum and maximum paths through the
+       cell taking the table entries of their states, and signoff's arcs
+       check simulates each state. Not built yet for crow8_fa15_1 and
+       crow8_dcarry_1, which do not exist.
+
+Cases from the review of the adder work
+---------------------------------------
+
+The cases below come from *Design review of the crow8 plan*, section Review
+of the adder work. The reviewer's runs used a stand-in 15T adder at
+schematic level, not the project's cells. Each case that is not met yet has
+a row plan:review:KEY in signoff/pending.
+
+.. list-table:: Cases from the review of the adder work
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - carry_in_path
+     - A carry-in driven by crow8_tie leaves OpenSTA no path, so the
+       block's carry delay and the comparison of the 15T carry chain with
+       ngspice cannot be made.
+     - high
+     - Every adder's carry-in comes from a port through crow8_buf_1, and
+       the tie drives a constant that no measured path uses.
+     - Built for the crow8_fa28_1 adder of block/adders4.v:
+       reports/block.md gives the STA delay from the carry-in port to the
+       last carry-out at the slow corner. The routed carry path of the 15T
+       adder is not built yet.
+   * - history_delay
+     - The characteriser and signoff's arcs start each edge from an
+       operating point, where the 15T's weak node X has crept to 0.14 V
+       against 0.32 to 0.36 V in operation. CI rising to S with A = B = 0
+       then reads 0.41 ns instead of 0.51 ns (typ) and 0.86 ns instead of
+       1.03 ns (slow).
+     - high
+     - For a cell with weak nodes, each table point starts after its
+       slowest preceding vector held for a stated time, and the greater
+       delay is kept.
+     - Not built yet: crow8_fa15_1 does not exist. crow8_fa28_1 is static
+       CMOS with no weak node, so its tables start from an operating point.
+   * - fa15_settle
+     - At the slow corner the run length (ramp end + 1.5 ns + 40 ps/fF)
+       fails the characteriser's own 2% settling rule on 18 of 144 points of
+       the stand-in 15T, all at 60 fF.
+     - medium
+     - crow8_fa15_1 gets its own ``settle``, counted in the budget.
+     - Not built yet: crow8_fa15_1 does not exist. crow8_fa28_1 settles
+       within the default run length at both corners, which the
+       characteriser checks on every point.
+   * - weak_node_table
+     - A degraded-node table taken at an operating point straddles the 10%
+       line, because weak nodes creep towards their rail there.
+     - medium
+     - Levels under the 10 nA test current, with the transient level 2 ns
+       after the edge beside them.
+     - Not built yet: no cell with weak nodes exists.
+   * - input_energy
+     - Measured on its own supply, the 15T draws its charge through its
+       inputs, so its power and PDP look better than they are.
+     - medium
+     - Each row's input buffers sit on that row's measured supply, for kit
+       rows too.
+     - Not built yet: reports/adders.md does not exist.
 
 Findings of the project's own runs
 ----------------------------------
@@ -249,3 +319,15 @@ Findings of the project's own runs
      - flow/lef.tcl, which refuses a SIZE height other than the row height
        (tests/lef.test), and signoff's lef check, which holds that SIZE equal
        to the layout's outline.
+   * - RUN3
+     - The block's power grid places a rail via on the Metal1 rail wherever a
+       strap crosses it, and pdngen points the via's long Metal2 overhang
+       across the rail, 0.145 um into the row. crow8_fa28_1 drew its own
+       Metal2 0.31 um from its top and bottom edges, and signoff's routed
+       check of the first adders4 run failed M2.b at 0.165 um, with 0
+       violations from the router.
+     - high
+     - Metal2 inside a cell keeps 0.36 um from the cell's top and bottom
+       edges (Template chapter). crow8_fa28_1's Metal2 ends with pads
+       widened along the row at 0.36 um from the edges.
+     - signoff's routed check on the block.
