@@ -340,7 +340,7 @@ its pull-down network, so N and P devices of one gate share a poly column.
      - cob
      - n1
      - 0.74
-     - carry stage, pulls cob low when CI and (A or B) are high
+     - carry stage, pulls cob low when CI is high and A or B is high
    * - MN4
      - nmos
      - A
@@ -375,7 +375,7 @@ its pull-down network, so N and P devices of one gate share a poly column.
      - cob
      - p1
      - 1.12
-     - carry stage, pulls cob high when CI and (A or B) are low
+     - carry stage, pulls cob high when CI is low and A or B is low
    * - MP4
      - pmos
      - A
@@ -679,8 +679,8 @@ reports as the cells' area_um2.
 Arcs
 ~~~~
 
-Each of the 12 sum arcs and 6 carry arcs has one timing arc for each side
-state in which the related input moves the output, each with its own
+The sum has four timing arcs from each input and the carry two, one for each
+side state in which the input moves the output, 18 in all, each with its own
 ``when`` (Characterisation chapter). The sum from A is positive-unate when
 B = CI and negative-unate otherwise. STA therefore has the least and the
 greatest delay of every input, and tests/sta.test shows that OpenSTA's
