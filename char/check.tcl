@@ -4,19 +4,6 @@ namespace eval char {
     variable capacitance_factor 1.3
 }
 
-proc char::read_table_dict {path} {
-    if {![file exists $path]} {
-        error "missing result $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[catch {dict size $text}] || ![dict exists $text arcs] || ![dict exists $text pins]} {
-        error "garbled result $path"
-    }
-    return $text
-}
-
 # the first arc's point at the smallest slew and load, where the step matters most, again at 1 ps
 proc char::check_step {options} {
     variable cells
@@ -30,7 +17,7 @@ proc char::check_step {options} {
     set cell [char::describe $cells $name]
     set netlist [file normalize [dict get $options netlist]]
     set ports [char::ports $netlist $name]
-    set tables [char::read_table_dict [dict get $options dict]]
+    set tables [char::read_result [dict get $options dict] {arcs pins}]
     set arcs [char::arcs $cell]
     if {[llength $arcs] == 0} {
         puts "char check $name: no arcs, so no table point to compare"
@@ -222,7 +209,7 @@ proc char::check_capacitance {options} {
             [expr {$capacitance * 1e15}] $weight [expr {$value * 1e15}]]
     }
 
-    set tables [char::read_table_dict [dict get $options dict]]
+    set tables [char::read_result [dict get $options dict] {arcs pins}]
     set facts [dict get $tables pins $pin]
     set listed [expr {([dict get $facts rise_capacitance] + [dict get $facts fall_capacitance]) / 2 * 1e-12}]
     set ratio [expr {$listed / $total}]

@@ -170,15 +170,21 @@ proc char::figure {value} {
     return $text
 }
 
-proc char::read_result {path} {
+# a run's result by default; a cell's collected tables with keys {arcs pins}
+proc char::read_result {path {keys {kind points}}} {
     if {![file exists $path]} {
         error "missing result $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {[catch {dict size $text}] || ![dict exists $text kind] || ![dict exists $text points]} {
+    if {[catch {dict size $text}]} {
         error "garbled result $path"
+    }
+    foreach key $keys {
+        if {![dict exists $text $key]} {
+            error "garbled result $path"
+        }
     }
     return $text
 }

@@ -226,6 +226,11 @@ test char-log-10 {a garbled result fails} -body {
     char::read_result $path
 } -returnCodes error -match glob -result {garbled result *char-garbled.dict}
 
+test char-log-11 {a collected table file without its arcs is garbled} -body {
+    set path [makeFile "cell crow8_inv_1\npins {}" char-no-arcs.dict]
+    char::read_result $path {arcs pins}
+} -returnCodes error -match glob -result {garbled result *char-no-arcs.dict}
+
 # time step
 test char-step-1 {a point just past 10 ps is reported} -body {
     char::step_report [char::read_points [case capacitance_step.out] capacitance]
