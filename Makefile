@@ -55,6 +55,7 @@ include flow/layout.mk
 include char/char.mk
 include qa/qa.mk
 include flow/block.mk
+include benches/benches.mk
 
 # area comes from the committed LEF, which [[rebuilt]] holds equal to the built one
 define lib_rule
@@ -71,15 +72,16 @@ build/verilog/%.v: build/lib/crow8_typ_1p20V_25C.lib flow/verilog.tcl char/liber
 test:
 	$(TCLSH) tests/all.tcl
 
-check: views test char-check levels block block-report template-deck-block
+check: views benches test char-check levels block block-report template-deck-block adders
 	signoff run signoff/crow8.toml
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]
-update-views: $(LEFS) $(LIBS) $(MODELS)
+update-views: $(LEFS) $(LIBS) $(MODELS) build/benches/adders.sp
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/site/crow8_site.lef lef/crow8_site.lef
 	for corner in $(CORNERS); do cp build/lib/crow8_$$corner.lib lib/; done
 	for cell in $(TIMED_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	cp build/benches/adders.sp benches/adders.sp
 
 clean:
 	rm -rf build

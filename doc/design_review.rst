@@ -5,11 +5,11 @@ The table below keeps the findings DR1 to DR10 of *Design review of the
 crow8 plan* and shows what covers each of them in the project. Every fix is
 part of the plan in *crow8 architecture*. At this point the project builds the
 template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1,
-crow8_fill_2, crow8_fa28_1 and crow8_fatg_1, their Liberty files at both
-corners and the routed block adders4 with its crow8_fa28_1 and crow8_fatg_1
-adders, and the sign-off run
-(``signoff run signoff/crow8.toml``) judges them with every check of a cell
-library. A finding whose covering part does not exist yet is
+crow8_fill_2, crow8_fa28_1, crow8_fatg_1 and crow8_fa15_1, their Liberty
+files at both corners, the routed block adders4 with an adder of each of the
+three full adders, and the adder bench with reports/adders.md. The sign-off
+run (``signoff run signoff/crow8.toml``) judges them with every check of a
+cell library. A finding whose covering part does not exist yet is
 marked not built yet, with the part that will cover it.
 
 .. list-table:: Findings of the plan's design review
@@ -310,7 +310,11 @@ a row plan:review:KEY in signoff/pending.
      - medium
      - Each row's input buffers sit on that row's measured supply, for kit
        rows too.
-     - Not built yet: reports/adders.md does not exist.
+     - Built: benches/adders.sp gives each row its own supply with its
+       crow8_buf_1 drivers on it, the kit's rows too, and reports/adders.md
+       says so. In the ``make adders`` run of 2026-12-20 at typ_1p20V_25C,
+       crow8_fa15_1 draws 22.09 uW with its drivers against 19.66 uW for
+       crow8_fa28_1.
 
 Findings of the project's own runs
 ----------------------------------
@@ -386,3 +390,13 @@ Findings of the project's own runs
      - low
      - The block's virtual clock is 4.5 ns.
      - the worst setup slack in reports/block.md.
+   * - RUN7
+     - In the adder bench at slow_1p08V_125C, the S of crow8_fa15_1 rises
+       from 000 to 001, CI rising from the operating point at A = B = CI = 0,
+       with a 50% delay of 1715 ps into two crow8_inv_1, and ends the 2 ns
+       vector at 0.590 V.
+     - medium
+     - None yet. The specification row adders_fa15_1_settled is missed and
+       stands in signoff/pending. A faster variant of the cell, with wider
+       MPx and MPp, would shorten it.
+     - signoff's spec check on the adder bench, and reports/adders.md.

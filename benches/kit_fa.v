@@ -1,0 +1,3 @@
+module kit_fa (input A, input B, input CI, output S, output CO);
+  assign {CO, S} = A + B + CI;
+endmodule
