@@ -188,7 +188,7 @@ proc adders::port_nets {ports nets} {
     return $map
 }
 
-# the power of one row by hand: its nets' capacitances times VDD squared times their rises over the
+# the hand sum of one row's power: its nets' capacitances times VDD squared times their rises over the
 # walk, over the walk's time; ngspice gives the levels of each vector and the devices' capacitances
 proc adders::hand_power {options} {
     variable rows
