@@ -72,7 +72,9 @@ build/verilog/%.v: build/lib/crow8_typ_1p20V_25C.lib flow/verilog.tcl char/liber
 test:
 	$(TCLSH) tests/all.tcl
 
-check: views benches test char-check levels block block-report template-deck-block adders
+# the template deck reads the routed block as it is, so it runs once the block is done
+check: views benches test char-check levels block block-report adders
+	$(MAKE) --no-print-directory template-deck
 	signoff run signoff/crow8.toml
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]

@@ -305,7 +305,7 @@ Running the flow
      - writes reports/block.md from the routed database, with timing at the
        slow corner on the parasitics that the flow extracted
    * - ``make template-deck-block``
-     - runs the tap-reach rule of the template deck on
+     - runs the template deck's placement and tap-reach rules on
        build/block/6_final.gds, as the QA kit chapter describes
 
 FLOW_HOME must name the flow folder of OpenROAD-flow-scripts. The flow's own
@@ -528,5 +528,5 @@ build/block/6_final.gds, which the [routed] table of signoff/crow8.toml
 names. It requires that the block uses each row cell as it is now drawn and
 that the GDS passes the kit's DRC deck and LVS. The block's timing, antennas
 and density are not part of that check. ``make check`` routes the block,
-writes the report and runs ``make template-deck-block`` before it runs
-signoff.
+writes the report and runs ``make template-deck``, which judges the block
+with the deck's placement and tap-reach rules, before it runs signoff.

@@ -42,9 +42,9 @@ built now. Area is the width times the row height.
      - CORE
    * - crow8_fatg_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI)
-     - 16
-     - 7.68
-     - 25.8048
+     - 17
+     - 8.16
+     - 27.4176
      - CORE
    * - crow8_fa15_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI)
@@ -1007,7 +1007,7 @@ cell, where the smaller input capacitance would weigh more.
 Layout
 ~~~~~~
 
-The cell is 16 sites wide (7.68 um, 25.81 um²). Its layout is written by
+The cell is 17 sites wide (8.16 um, 27.42 um²). Its layout is written by
 cells/crow8_fatg_1/crow8_fatg_1.py, which also writes the schematic, and
 signoff's [[rebuilt]] holds the committed crow8_fatg_1.mag and
 crow8_fatg_1.sch equal to a fresh run of it.
@@ -1037,8 +1037,10 @@ carry stacked vias, 0.21 um so that the Metal2 rows of an, A and sn end
 0.21 um (M2.b) short of the Metal2 of B at its diffusion node, 0.22 um for
 the legs of the U, which keep Gat.b (0.18 um) to the other poly contacts,
 0.10 um for the sn tap at its diffusion node, and 0.26 um where h drops from
-its Metal1 row to the inverter of h beside the CI line. These add 1.44 um to
-the 6.12 um, and 16 sites leave 0.13 um to spare.
+its Metal1 row to the inverter of h beside the CI line. A further 0.24 um
+before the U's last column puts the landing of CI on an access point between
+the PMOS contacts of sn and cn. These add 1.68 um to the 6.12 um, and 17
+sites leave 0.36 um to spare.
 
 Diffusion nodes that other nets must cross (B, CO, CI, sn and cn) are joined
 between the rows on Metal2 from their NMOS to their PMOS contact, so the
@@ -1086,10 +1088,10 @@ to A and an to sn in the first extraction.
        and 5.52
    * - cn
      - OBS
-     - x 6.095 to 6.295 from y 0.36 to 3.00, with end pads
-     - x = 6.00 and 6.48
+     - x 6.335 to 6.535 from y 0.36 to 3.00, with end pads
+     - x = 6.24 and 6.72
 
-Of the 16 vertical Metal2 tracks over the cell, x = 6.96 and 7.44 pass
+Of the 17 vertical Metal2 tracks over the cell, x = 6.96, 7.44 and 7.92 pass
 through it, so a router crosses the rest of the cell on Metal4. A track is
 taken where a wire of 0.20 um on it would come within 0.21 um (M2.b) of the
 cell's Metal2. The Metal2 of A, B, CO and CI is part of their ports, so the
@@ -1103,19 +1105,19 @@ router may also reach those pins on Metal2.
      - Point
      - Pin shape
    * - A
-     - (3.36, 1.68)
-     - the Metal1 of the XOR's PMOS gate contact, widened to the landing
+     - (2.16, 1.26)
+     - the strap at the A source of MPp, run down to the landing
    * - B
      - (3.60, 2.52)
      - the PMOS contact of B, with the landing below it
    * - CI
-     - (5.76, 2.52)
+     - (6.00, 2.52)
      - the CI line over the PMOS diffusion, widened to the landing
    * - S
      - (0.24, 1.68)
      - the output strap at the left edge
    * - CO
-     - (4.32, 2.52)
+     - (4.08, 2.52)
      - the PMOS contact of CO, with the landing below it
 
 .. list-table:: Area per transistor of the adders
@@ -1129,9 +1131,9 @@ router may also reach those pins on Metal2.
      - Source
    * - crow8_fatg_1
      - 20
-     - 25.81
-     - 1.290
-     - 7.68 x 3.36, its LEF
+     - 27.42
+     - 1.371
+     - 8.16 x 3.36, its LEF
    * - crow8_fa28_1
      - 28
      - 27.42

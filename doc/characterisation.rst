@@ -447,7 +447,12 @@ both edges, the factor within which signoff's arcs check holds pin
 capacitance. A load past the first one that fails is not taken. An input
 that is already past the factor at 0.5 fF fails the collection.
 
-.. list-table:: CI and B of crow8_fatg_1 against the load on CO at typ_1p20V_25C (fF), from the run through_CO of ``make char``
+The table below was taken from the 16-site layout of crow8_fatg_1, before
+its pin landings moved onto access points in the 17-site layout. The
+17-site cell gives CI 18.43 fF at 0.5 fF in ``make char-check`` against
+18.09 fF here, and the same max_capacitance of 6 fF at both corners.
+
+.. list-table:: CI and B of crow8_fatg_1 (16 sites) against the load on CO at typ_1p20V_25C (fF), from the run through_CO of ``make char``
    :header-rows: 1
    :widths: 16 12 12 12 12 12 12 12
 
@@ -651,9 +656,9 @@ compared with a separate 1 ps run of the extracted netlist in that state.
 In ``make char-check`` at typ_1p20V_25C the table gave 70.925 ps (cell_rise),
 19.165 ps (rise_transition), 134.640 ps (cell_fall) and 27.336 ps
 (fall_transition) against 70.918, 19.136, 134.634 and 27.203 ps.
-For crow8_fatg_1, at the same arc and state, the table gave 108.960,
-15.911, 127.400 and 21.019 ps against 108.928, 15.884, 127.376 and
-20.954 ps.
+For crow8_fatg_1 (17 sites), at the same arc and state, the table gave
+110.700, 16.183, 130.420 and 21.594 ps against 110.661, 16.147, 130.406 and
+21.534 ps.
 
 The differences stay below 0.2 ps because trtol = 0.15 already shortens the
 steps on every edge. The 10 ps limit binds between edges.
@@ -725,10 +730,10 @@ that move together. The check fails outside a factor of 1.3 either way.
 The characterised value is 3.210 fF for both edges, 1.024 times the hand sum.
 
 For crow8_fatg_1 CI when !A&B, the multiplexer gates from CI to sn and to CO
-are on, and sn and CO move with CI. The hand sum has 65 terms: 9.05 fF of
-overlap, 4.57 fF of wiring, 2.69 fF of junctions and 0.75 fF of intrinsic
-gate, 17.05 fF in all. The characterised value in that state is 18.09 fF,
-1.061 times the hand sum. The terms are printed by ``make char-check`` and
+are on, and sn and CO move with CI. With the 16-site layout the hand sum had
+65 terms: 9.05 fF of overlap, 4.57 fF of wiring, 2.69 fF of junctions and
+0.75 fF of intrinsic gate, 17.05 fF in all, against 18.09 fF characterised
+(1.061). The 17-site layout gives 17.31 fF against 18.43 fF (1.064). The terms are printed by ``make char-check`` and
 kept in build/char/check/capacitance_crow8_fatg_1_CI.txt.
 
 For crow8_fa15_1 CI when !A&B, X = 1 and the carry transmission gate ties CI
@@ -811,8 +816,8 @@ The copy was removed afterwards.
      - each edge at every grid point, less operating-point leakage and the
        load's CV2 on a rising output (3.324 fJ for the same sum)
 
-The same comparison was made for crow8_fatg_1, whose CO is driven only
-through a transmission gate, in the arcs check of ``signoff run
+The same comparison was made for crow8_fatg_1 with its 16-site layout, whose
+CO is driven only through a transmission gate, in the arcs check of ``signoff run
 signoff/crow8.toml --only logic,liberty,arcs,rebuilt -v`` with the Liberty
 files of ``make lib``. Its decks are
 build/signoff/crow8/models/crow8_fatg_1/typ_1p20V_25C/leakage.sp and

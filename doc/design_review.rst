@@ -7,7 +7,8 @@ part of the plan in *crow8 architecture*. At this point the project builds the
 template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1,
 crow8_fill_2, crow8_fa28_1, crow8_fatg_1 and crow8_fa15_1, their Liberty
 files at both corners, the routed block adders4 with an adder of each of the
-three full adders, and the adder bench with reports/adders.md. The sign-off
+three full adders, the adder bench with reports/adders.md, and the template
+deck with its abutment array. The sign-off
 run (``signoff run signoff/crow8.toml``) judges them with every check of a
 cell library. A finding whose covering part does not exist yet is
 marked not built yet, with the part that will cover it.
@@ -32,8 +33,10 @@ marked not built yet, with the part that will cover it.
        devices, edge clearances on all four sides, and clearances for the
        tap's ptap pSD and ntap. The values are given in the Template chapter.
      - signoff's drc on each cell, and its abutment check on every pair and
-       flip of the row cells. The template deck's flipped-row array is not
-       built yet.
+       flip of the row cells. ``make template-deck`` runs the template deck's
+       gate-window, edge-clearance and band rules on each cell, and its
+       placement rules on the abutment array, where every ordered pair of row
+       cells meets in N and FN and in a flipped row above.
    * - DR2
      - ``tapcell`` places the first inner tap one tap distance into each row
        and alternates rows, so a cell at the left edge of the core is out of
@@ -44,8 +47,8 @@ marked not built yet, with the part that will cover it.
        cell's LEF has SYMMETRY X Y.
      - signoff's routed check on the block, whose DRC of the routed GDS
        with the kit's deck ran LU.a and LU.b with no error, and
-       ``make template-deck-block``, which runs the template deck's
-       tap-reach rule on the routed GDS. The platform's tapcell.tcl places
+       ``make template-deck``, which runs the template deck's placement and
+       tap-reach rules on the routed GDS. The platform's tapcell.tcl places
        endcaps at both row ends, and every cell LEF carries SYMMETRY X Y.
        signoff's [[fault]] no_endcaps drops the endcaps from a copy, and the
        tap-reach rule then fails on the rebuilt block.
@@ -400,3 +403,16 @@ Findings of the project's own runs
        stands in signoff/pending. A faster variant of the cell, with wider
        MPx and MPp, would shorten it.
      - signoff's spec check on the adder bench, and reports/adders.md.
+   * - RUN8
+     - The first run of the template deck's cell rules flagged pin_off_track
+       on A, CI and CO of crow8_fatg_1. Their landings were centred at
+       x = 3.36, 5.76 and 4.32 um, on site edges between the access points
+       (0.24 + 0.48 i), and the router reached them only through their
+       Metal2 ports. The generator's comment gave the track pitch in y as
+       0.84 um, twice the template's.
+     - high
+     - A lands below its strap at (2.16, 1.26), CO at (4.08, 2.52) and CI at
+       (6.00, 2.52). CI needed 0.24 um more before the last column of the
+       multiplexer, so the cell is 17 sites wide (27.42 um²) instead of 16.
+     - the template deck's pin_off_track rule in ``make template-deck``, and
+       the fault pin_off_track.

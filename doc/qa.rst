@@ -2,15 +2,150 @@ QA kit
 ======
 
 The QA kit holds the checks that are run on a handed cell or block. It now
-holds the first rule of the template deck, the tap-reach rule, in
-qa/rules/template.drc, with its runner qa/rules/template_deck.tcl, and the
-node-level bench qa/levels.tcl. The rule reads a GDS file in KLayout and
-flags diffusion that lies farther from a tap of its own well than the
-template allows. The bench loads every node of an extracted cell with a test
-current and reports the nodes that a pass device leaves weak.
+holds the template deck in qa/rules/template.drc, with its runner
+qa/rules/template_deck.tcl and the abutment array that qa/rules/abut.py
+builds, and the node-level bench qa/levels.tcl. The deck reads a GDS file in
+KLayout and judges what the crow8 template adds to the kit's own rules: rails,
+pins on tracks, well and implant bands, gate windows, edge clearances, the
+cell boundary, the placement of cells in rows and the reach of taps. The
+kit's DRC deck judges spacing and width, and signoff runs it, so the template
+deck does not repeat those rules. The bench loads every node of an extracted
+cell with a test current and reports the nodes that a pass device leaves
+weak.
+
+Template deck
+-------------
+
+The deck runs in one of four modes, which the runner's ``--mode`` names.
+
+.. list-table:: Modes of the template deck
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Mode
+     - Input
+     - Rules
+   * - cell
+     - one library cell alone
+     - the cell rules. Tap reach is left out, because a tapless cell is out
+       of reach by design, and the summary line says so.
+   * - array
+     - the abutment array
+     - the placement rules. Tap reach is left out, as in signoff's own
+       abutment array, because the array does not hold a tap within reach
+       of every cell.
+   * - block
+     - a routed block
+     - the placement rules and the tap-reach rule
+   * - reach
+     - any layout
+     - the tap-reach rule alone
+
+Every limit comes from flow/crow8.template, which the runner reads and passes
+to the deck, and the Template chapter gives its reason. A template with a key
+missing or garbled stops the run.
+
+Cell rules
+~~~~~~~~~~
+
+.. list-table:: Cell rules and their limits
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Category
+     - Flags
+     - Limits (template key)
+   * - rail_width
+     - a VSS or VDD rail whose Metal1 band over the whole cell width is not
+       exactly the rail width, centred on the bottom or the top edge
+     - 0.28 um (rail_width)
+   * - rail_layer
+     - an edge that no Metal1 covers over the whole cell width
+     - none
+   * - pin_off_track
+     - a signal pin whose Metal1 holds no Via1 landing centred on an access
+       point (0.24 + 0.48 i, 0.42 j) inside the cell, with j from the lowest
+       to the highest pin track
+     - landing 0.29 x 0.21 um (landing_width, landing_height), tracks 2 to 6
+       (pin_track_low, pin_track_high), pitches 0.48 and 0.42 um
+   * - nwell_edge
+     - NWell other than the band from 1.62 to 3.67 um that reaches 0.31 um
+       past both sides
+     - nwell_bottom, nwell_top, nwell_overhang
+   * - psd_edge
+     - pSD other than the band from 1.62 to 3.36 um that reaches 0.18 um past
+       both sides. In the tap cell, the pSD island that does not touch the
+       band and the opening in the band around the ntap are the stated
+       exceptions.
+     - psd_bottom, psd_top, psd_overhang
+   * - gate_window
+     - an NMOS channel (GatPoly over Activ outside NWell) outside y 0.27 to
+       1.31 um, or a PMOS channel (inside NWell) outside y 1.93 to 3.06 um
+     - nmos_window_bottom, nmos_window_top, pmos_window_bottom,
+       pmos_window_top
+   * - edge_clearance
+     - Activ closer than 0.105 um, GatPoly or Cont closer than 0.09 um, or
+       Metal1 that does not touch a rail closer than 0.09 um to the left or
+       right side
+     - edge_activ, edge_gatpoly, edge_cont, edge_metal1
+   * - metal2_edge
+     - Metal2 closer than 0.36 um to the top or the bottom edge
+     - metal2_edge
+   * - cell_width
+     - a PR boundary that is not a whole number of 0.48 um sites wide
+     - site_width
+   * - boundary
+     - a PR boundary that is not one box at the origin, one row (3.36 um)
+       high, or that differs from the SIZE of the cell's LEF
+     - row_height
+
+A pin is the merged Metal1 (8/0) polygon that a Metal1 text (8/25) touches.
+Magic writes no Metal1 pin shapes (8/2) for the point labels of the crow8
+layouts, so 8/2 is never taken as the pin. The labels VDD and VSS name the
+rails and are not pins. A signal label with no Metal1 under it stops the run,
+and so does a signal port of the cell's schematic that has no label. A cell
+with no PR boundary stops the run.
+
+Placement rules
+~~~~~~~~~~~~~~~
+
+On the array and on a routed block the deck judges placement and junctions.
+It does not judge each cell's geometry again, because the bands of
+neighbouring rows merge across the shared rail and a cell's own edges are no
+longer visible there. Spacing across a junction is the kit's rule, which
+signoff's abutment check runs. A placed cell is an instance of the top cell
+whose master has a PR boundary. Instances without one, such as vias, are
+routing.
+
+.. list-table:: Placement rules
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Category
+     - Flags
+   * - master
+     - a placed cell whose master is not one of the library cells that
+       ``--cells`` names
+   * - orientation
+     - a placed cell in an orientation other than N, FS, FN or S
+   * - origin_grid
+     - a placed cell whose PR boundary does not start on the 0.48 x 3.36 um
+       grid
+   * - row_rails
+     - two cells that meet side by side, or across the edge between two
+       rows, with a VDD rail against a VSS rail. N and FN put VSS at the
+       bottom, FS and S put VDD there.
+   * - rail_continuity
+     - Metal1 missing from a rail within one half site of a junction between
+       two cells of a row
+   * - nwell_band, psd_band
+     - the merged NWell or pSD against the union of the bands that the
+       template states for every placed cell. A notch or gap where the bands
+       merge is flagged. The tap's ptap island and ntap opening are the
+       exceptions of the pSD band, as in the cell rules.
 
 Tap-reach rule
---------------
+~~~~~~~~~~~~~~
 
 The rule reads Activ (1/0), GatPoly (5/0), Cont (6/0), pSD (14/0) and NWell
 (31/0) from one top cell. Activ under pSD is P+, and Activ outside pSD is N+.
@@ -62,13 +197,26 @@ P+ Activ in NWell.
    * - tap_reach_pwell
      - N+ Activ in PWell farther than the reach from every ptap
 
+Abutment array
+~~~~~~~~~~~~~~
+
+qa/rules/abut.py (KLayout Python) writes one GDS file from the cells' GDS
+files in build/gds/. For every ordered pair of row cells (A, B) and every
+combination of N and FN for the two, it places A and B side by side in one
+row, and B and A in the row above, flipped about the shared VDD rail (FS for
+N, S for FN). Every cell thus meets every cell across a side and across a
+rail. The blocks stand two sites apart, sixteen to a line, with one empty row
+between lines. For the nine row cells the array holds 324 blocks and 1,296
+cells. It is built in build/qa/template/ and never committed.
+
 Runner
-------
+~~~~~~
 
 The runner is called as follows::
 
-   tclsh qa/rules/template_deck.tcl [--template FILE] [--top CELL]
-       [--report FILE.lyrdb] FILE.gds
+   tclsh qa/rules/template_deck.tcl --mode cell|array|block|reach
+       [--template FILE] [--top CELL] [--report FILE.lyrdb]
+       [--lef FILE] [--schematic FILE] [--tap CELL] [--cells NAMES] FILE.gds
 
 .. list-table:: Arguments of the runner
    :header-rows: 1
@@ -78,8 +226,19 @@ The runner is called as follows::
      - Meaning
    * - FILE.gds
      - the one GDS file to check
+   * - ``--mode``
+     - the mode, which is required
    * - ``--template FILE``
-     - the template that gives tap_reach, by default flow/crow8.template
+     - the template that gives every limit, by default flow/crow8.template
+   * - ``--lef FILE``
+     - cell mode: the LEF whose SIZE the boundary must equal, required
+   * - ``--schematic FILE``
+     - cell mode: the schematic netlist whose signal ports must have labels,
+       required
+   * - ``--tap CELL``
+     - the tap cell, whose pSD island and ntap opening are exceptions
+   * - ``--cells NAMES``
+     - array and block modes: the library's cells, required
    * - ``--top CELL``
      - the cell to check, by default the layout's only top cell
    * - ``--report FILE.lyrdb``
@@ -92,10 +251,17 @@ before the deck starts, so that it cannot be read as the new one.
 
 The runner prints one line for each violation, with the category, the
 bounding box of the shape in um, the cell and the category's description.
-The last line is the summary, in one of these forms (R is the reach)::
+The last line is the summary. In reach mode it has one of these forms (R is
+the reach)::
 
    template.drc: FILE.gds: passed, tap reach R um
    template.drc: FILE.gds: N violations, tap reach R um
+
+The other modes add the mode, the count of placed cells in array and block
+mode, the count of each category that was flagged, and what was left out,
+for example::
+
+   template.drc: FILE.gds: 1 violation (cell rules: pin_off_track 1), tap reach left out (a cell alone is out of reach by design)
 
 .. list-table:: Exit codes of the runner
    :header-rows: 1
@@ -112,24 +278,31 @@ The last line is the summary, in one of these forms (R is the reach)::
        error. This covers a missing file, a file that is not GDS or is cut
        short, a layout with no top cell, several top cells without
        ``--top``, a cell that does not exist, a cell with no Activ or no
-       NWell, a tap_reach that is not a positive number, wrong arguments,
-       and a KLayout run that did not finish or wrote an incomplete report.
+       NWell in a run that judges tap reach, a template with a key missing
+       or garbled, a cell with no PR boundary, a signal label on no Metal1,
+       a schematic port with no label, an array or block with no placed
+       cell, wrong arguments, and a KLayout run that did not finish or wrote
+       an incomplete report.
 
-Make target
------------
+Make targets
+~~~~~~~~~~~~
 
-``make template-deck-block`` runs the rule on the routed block,
-build/block/6_final.gds, and routes the block first when needed. BLOCK_GDS
-names another GDS file, and BLOCK_TOP a top cell. The listing goes to
-build/qa/template_block.log and the report to build/qa/template_block.lyrdb,
-and only the summary line is printed. The target fails with the runner, so a
-block that could not be checked does not pass. ``make check`` runs it before
-the sign-off run.
+``make template-deck`` runs the deck on every library cell alone, builds the
+abutment array and runs the deck on it, and runs it on the routed block,
+build/block/6_final.gds, which ``make block`` must have routed before. It
+prints the summary line of each run, the array's size and the deck's time on
+the array, and fails when any run fails or cannot run. ``make check`` runs it
+before the sign-off run. The listings and reports go to build/qa/template/.
+
+``make template-deck-block`` runs the deck on the routed block alone and
+routes the block first when needed. BLOCK_GDS names another GDS file, and
+BLOCK_TOP a top cell. The listing goes to build/qa/template_block.log and the
+report to build/qa/template_block.lyrdb.
 
 Limits
-------
+~~~~~~
 
-The rule has these limits:
+The deck has these limits:
 
 - It does not check whether a tap is connected to its supply. A tap counts by
   its layers alone, and the connection is left to LVS.
@@ -139,13 +312,22 @@ The rule has these limits:
 - P+ Activ outside NWell and N+ Activ inside NWell are not checked.
 - A gzipped GDS file is refused as not a GDS file, although KLayout could
   read it.
+- The rails are judged by their Metal1 alone. Which rail carries VDD and
+  which VSS is left to LVS, and so is the connection of a pin's Metal1 to
+  its net.
+- In array and block mode only the instances of the top cell are judged, so
+  a cell placed inside a subcell is not seen.
+- A rotated cell is flagged for its orientation, and its rails and
+  junctions are not judged further.
 
 Tests
------
+~~~~~
 
-tests/template_deck.test runs the rule through the runner, with its exit
+tests/template_deck.test runs the deck through the runner, with its exit
 codes, on drawn cases and on rows of the built library cells. It runs under
-``make test``, which builds the cells' GDS first.
+``make test``, which builds the cells' GDS first. The drawn cells start from
+one cell that meets every rule at its stated value and change one shape by
+one grid step (5 nm) at a time.
 
 .. list-table:: Cases of tests/template_deck.test
    :header-rows: 1
@@ -165,20 +347,59 @@ codes, on drawn cases and on rows of the built library cells. It runs under
    * - Library rows
      - crow8_inv_1 in a row with taps at both ends, crow8_inv_1 alone,
        crow8_inv_1 one site past the reach of a tap
+   * - Cells, passing
+     - every rule at its stated value, channels at the edges of their
+       windows, Activ at its clearance from both sides, a pin that is exactly
+       the landing, Metal2 at 0.36 um from both edges, the built crow8_tap
+       with its pSD exceptions
+   * - Cells, failing
+     - rails of 0.27 and 0.29 um and a 0.28 um rail 5 nm off centre, a rail
+       5 nm short of the width and none, NWell edges 5 nm low, high and
+       short of the overhang, a pSD edge 5 nm high, a pSD island outside
+       the tap, a pin 5 nm short of the landing and one 5 nm off its access
+       point, the one pin off track of two in both orders of drawing, NMOS
+       and PMOS channels 5 nm past their windows, Activ 5 nm inside its
+       clearance at either side, Metal1 and Cont inside their clearance,
+       Metal2 5 nm closer to either edge, a boundary 5 nm wider than whole
+       sites, 5 nm higher than a row, or unlike the LEF
+   * - Arrays
+     - two rows in N, FN, FS and S with taps (passing), a cell turned by 90
+       degrees, an origin one grid step off, VSS against VDD at a side and
+       across a rail, a cell outside the library, a rail broken at a
+       junction, an NWell notch and a pSD gap where the bands merge
    * - Inputs
      - several top cells with and without ``--top``, no cell, a missing
        file, a text file, a truncated GDS, no NWell, no Activ, a garbled
-       tap_reach, no arguments, and the deck run without a reach
+       tap_reach, a template with rail_width missing, no arguments, no mode,
+       a cell run without its LEF, a signal label on no Metal1, a schematic
+       port with no label, a block run that places no cell, and the deck run
+       without the template's values
 
-Planted fault
--------------
+Planted faults
+~~~~~~~~~~~~~~
 
-The [[fault]] entry no_endcaps of signoff/crow8.toml applies
-tests/faults/no_endcaps.patch to a copy of the project. The patch drops the
-endcaps from the platform's tapcell.tcl, so taps stand only inside the rows.
-The copy's block is routed again and ``make template-deck-block`` must then
-fail with the tap-reach rule's violations, which signoff's faults check
-confirms on every run.
+Each [[fault]] entry of signoff/crow8.toml applies a patch under
+tests/faults/ to a copy of the project, and signoff's faults check confirms
+on every run that the command passes on a clean copy and fails on the
+patched one with the stated words.
+
+.. list-table:: Faults of the template deck
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - no_endcaps
+     - drops the endcaps from the platform's tapcell.tcl, so taps stand only
+       inside the rows, and the block is routed again
+     - ``make template-deck-block`` with the tap-reach violations
+   * - nwell_edge_shifted
+     - moves the lower edge of crow8_inv_1's NWell up by 5 nm
+     - ``make template-deck`` with nwell_edge
+   * - pin_off_track
+     - moves the Metal1 of crow8_inv_1's A pin right by 5 nm
+     - ``make template-deck`` with pin_off_track
 
 Node levels
 -----------

@@ -117,7 +117,7 @@ Metal2 inside a cell
 A cell may use Metal2 for inner nets, and its LEF then covers that Metal2
 with an OBS. Metal2 on a pin's own net is part of that pin's port in the LEF,
 as Magic writes it, and the pin's Metal1 still holds a landing on an access
-point. crow8_fatg_1 is the first cell with such pins (A, B, CI and CO). Such Metal2 keeps 0.36 um from the cell's top and bottom edges.
+point. crow8_fatg_1 is the first cell with such pins (A, B, CI and CO). Such Metal2 keeps 0.36 um (metal2_edge) from the cell's top and bottom edges.
 The block's power grid drops its rail vias onto the Metal1 rails, and pdngen
 points the long Metal2 overhang of each via across the rail, 0.145 um into
 the row on either side. 0.36 um keeps M2.b (0.21) to that overhang. The first

@@ -26,6 +26,7 @@ namespace eval template {
         edge_gatpoly        length
         edge_cont           length
         edge_metal1         length
+        metal2_edge         length
         tap_ptap_psd_inset  length
         tap_ntap_top_inset  length
         tap_ntap_side_inset length

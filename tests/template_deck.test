@@ -45,6 +45,18 @@ proc generate {kind names} {
 }
 generate drawn {pass fail two_tops no_nwell no_activ no_cells}
 generate library {row one_tap_row inv_alone}
+set cell_cases {
+    cell_good rail_027 rail_029 rail_off_centre rail_short rail_none nwell_low nwell_high nwell_narrow
+    psd_high psd_island pin_exact pin_short pin_off pins_off_first pins_off_second window_limit nmos_high
+    pmos_low activ_limit activ_left activ_right metal1_right cont_left width_off height_off lef_differs
+    label_bare port_unlabelled metal2_limit metal2_low metal2_high
+}
+generate cells [lmap name $cell_cases {string cat cells/ $name}]
+set array_cases {
+    array_good array_rotated array_off_grid array_side_rails array_stacked array_master array_rail_gap
+    array_nwell_notch array_psd_gap
+}
+generate arrays [lmap name $array_cases {string cat arrays/ $name}]
 
 # unreadable inputs
 scratch_file not_gds.gds "this is not a layout\n"
@@ -57,6 +69,7 @@ set channel [open [file join $root flow crow8.template] r]
 set template_text [read $channel]
 close $channel
 scratch_file garbled_reach.template [regsub -line {^tap_reach\s+\S+} $template_text {tap_reach 15um}] lf
+scratch_file no_rail_width.template [regsub -line {^rail_width\s+\S+\n} $template_text {}] lf
 
 # every klayout run starts in parallel, because klayout alone takes seconds to start
 set jobs [dict create]
@@ -64,7 +77,23 @@ proc check {name {gds ""} args} {
     if {$gds eq ""} {
         set gds [file join $::scratch $name.gds]
     }
+    if {"--mode" ni $args} {
+        set args [linsert $args 0 --mode reach]
+    }
     dict set ::jobs $name [list [info nameofexecutable] $::runner {*}$args --report [file join $::scratch $name.lyrdb] $gds]
+}
+
+# a drawn cell alone, with the lef and the schematic ports of the cases
+set cell_lef [file join $case_folder cells cells.lef]
+set cell_schematic [file join $case_folder cells cells.spice]
+proc check_cell {name {gds ""} args} {
+    check $name $gds --mode cell --lef $::cell_lef --schematic $::cell_schematic {*}$args
+}
+
+# an array of library cells and of the cells that a case adds to the library
+set array_library {crow8_inv_1 crow8_buf_1 crow8_tap gap_rail low_band short_psd}
+proc check_array {name} {
+    check $name "" --mode array --cells $::array_library --tap crow8_tap
 }
 check pass
 check fail
@@ -80,8 +109,23 @@ check not_gds
 check truncated
 check missing [file join $scratch absent.gds]
 check garbled_reach [file join $scratch pass.gds] --template [file join $scratch garbled_reach.template]
+foreach name $cell_cases {
+    check_cell $name
+}
+check real_tap [file join $library crow8_tap.gds] --mode cell --lef [file join $root cells crow8_tap crow8_tap.lef] \
+    --schematic [file join $root build netlist crow8_tap.spice] --tap crow8_tap
+check real_buf [file join $library crow8_buf_1.gds] --mode cell --lef [file join $root cells crow8_buf_1 crow8_buf_1.lef] \
+    --schematic [file join $root build netlist crow8_buf_1.spice] --tap crow8_tap
+check_cell no_template_rail [file join $scratch cell_good.gds] --template [file join $scratch no_rail_width.template]
+check cell_without_lef [file join $scratch cell_good.gds] --mode cell --schematic $cell_schematic
+foreach name $array_cases {
+    check_array $name
+}
+check block_of_cells [file join $scratch cell_good.gds] --mode block --cells cell_good
+check block_inv_alone [file join $scratch inv_alone.gds] --mode block --cells crow8_inv_1
 dict set jobs no_arguments [list [info nameofexecutable] $runner]
-dict set jobs deck_without_reach [list $klayout -b -r $deck \
+dict set jobs no_mode [list [info nameofexecutable] $runner [file join $scratch pass.gds]]
+dict set jobs deck_without_reach [list $klayout -b -r $deck -rd mode=reach \
     -rd input=[file join $scratch pass.gds] -rd report=[file join $scratch deck_without_reach.lyrdb]]
 
 proc finish {name channel} {
@@ -313,8 +357,151 @@ test template-deck-input-7 {runner without a GDS file} -body {
     list [code no_arguments] [lindex [split [lindex [result no_arguments] 1] \n] 0]
 } -result {2 {template.drc: no GDS file given}}
 
-test template-deck-input-8 {deck run without a reach does not pass} -body {
-    list [expr {[code deck_without_reach] != 0}] [regexp {template\.drc: tap reach nil is not a positive length} [lindex [result deck_without_reach] 1]]
+test template-deck-input-8 {deck run without the template's values does not pass} -body {
+    list [expr {[code deck_without_reach] != 0}] [regexp {template\.drc: grid nil is not a positive length} [lindex [result deck_without_reach] 1]]
 } -result {1 1}
+
+test template-deck-input-9 {a template with a rule missing} -body {
+    list [code no_template_rail] [summary no_template_rail]
+} -match regexp -result {^2 \{template: SCRATCH/no_rail_width\.template: missing key rail_width\}$}
+
+test template-deck-input-10 {runner without a mode} -body {
+    list [code no_mode] [lindex [split [lindex [result no_mode] 1] \n] 0]
+} -result {2 {template.drc: --mode must be one of cell, array, block, reach}}
+
+test template-deck-input-11 {a cell run without its LEF} -body {
+    list [code cell_without_lef] [lindex [split [lindex [result cell_without_lef] 1] \n] 0]
+} -result {2 {template.drc: --mode cell needs --lef}}
+
+# a drawn cell alone: categories of each case
+proc categories {name} {
+    set found {}
+    foreach line [split [lindex [result $name] 1] \n] {
+        if {[regexp {^(\S+) at \(\S+\) in \S+:} $line -> category]} {
+            lappend found $category
+        }
+    }
+    return [lsort -unique $found]
+}
+
+proc places {name category} {
+    set found {}
+    foreach line [split [lindex [result $name] 1] \n] {
+        if {[regexp "^$category at (\\(\\S+\\)) in" $line -> place]} {
+            lappend found $place
+        }
+    }
+    return [join $found " "]
+}
+
+test template-deck-cell-1 {every rule at its stated value passes, and the run says that tap reach is left out} -body {
+    list [code cell_good] [summary cell_good]
+} -result {0 {template.drc: SCRATCH/cell_good.gds: passed (cell rules), tap reach left out (a cell alone is out of reach by design)}}
+
+test template-deck-cell-2 {rails of 0.27 and 0.29 um fail, 0.28 um passes} -body {
+    list [code rail_027] [categories rail_027] [code rail_029] [categories rail_029] [code cell_good]
+} -result {1 rail_width 1 rail_width 0}
+
+test template-deck-cell-3 {a 0.28 um rail 5 nm off centre fails} -body {
+    list [code rail_off_centre] [places rail_off_centre rail_width]
+} -result {1 {(0,3.22;1.44,3.225) (0,3.5;1.44,3.505)}}
+
+test template-deck-cell-4 {a rail short of the whole width, or none, is no rail} -body {
+    list [categories rail_short] [places rail_short rail_layer] [categories rail_none]
+} -result {rail_layer {(0,-0.14;1.44,0.14)} rail_layer}
+
+test template-deck-cell-5 {an NWell edge 5 nm low or high, or 5 nm short of its overhang, fails} -body {
+    list [categories nwell_low] [places nwell_low nwell_edge] [categories nwell_high] [places nwell_high nwell_edge] \
+        [categories nwell_narrow]
+} -result {nwell_edge {(-0.31,1.615;1.75,1.62)} nwell_edge {(-0.31,1.62;1.75,1.625)} nwell_edge}
+
+test template-deck-cell-6 {a pSD edge 5 nm high fails, and so does a pSD island outside the tap} -body {
+    list [categories psd_high] [categories psd_island] [places psd_island psd_edge]
+} -result {psd_edge psd_edge {(0.18,0.195;0.78,0.895)}}
+
+test template-deck-cell-7 {the tap's ptap island and ntap opening are its exceptions} -body {
+    list [code real_tap] [categories real_tap]
+} -result {0 {}}
+
+test template-deck-cell-7b {crow8_buf_1, whose X lands at y = 0.84, 2.10 and 2.52 um, passes} -body {
+    list [code real_buf] [categories real_buf]
+} -result {0 {}}
+
+test template-deck-cell-8 {a pin that is exactly the landing passes, 5 nm short of it fails} -body {
+    list [code pin_exact] [code pin_short] [categories pin_short] [places pin_short pin_off_track]
+} -result {0 1 pin_off_track {(0.095,1.58;0.385,1.785)}}
+
+test template-deck-cell-9 {a pin 5 nm off its access point fails} -body {
+    list [categories pin_off] [places pin_off pin_off_track]
+} -result {pin_off_track {(0.1,1.155;0.39,2.205)}}
+
+test template-deck-cell-10 {of two pins, the one off track is flagged in both orders of drawing} -body {
+    list [places pins_off_first pin_off_track] [places pins_off_second pin_off_track]
+} -result {{(1.05,0.32;1.34,2.89)} {(1.05,0.32;1.34,2.89)}}
+
+test template-deck-cell-11 {channels at the edges of their windows pass, 5 nm past fail} -body {
+    list [code window_limit] [categories nmos_high] [places nmos_high gate_window] [categories pmos_low] [places pmos_low gate_window]
+} -result {0 gate_window {(0.845,1.31;0.975,1.315)} gate_window {(0.845,1.925;0.975,1.93)}}
+
+test template-deck-cell-12 {Activ at its clearance passes, 5 nm inside fails at either side} -body {
+    list [code activ_limit] [places activ_left edge_clearance] [places activ_right edge_clearance]
+} -result {0 {(0.1,0.27;0.105,1.01)} {(1.335,0.27;1.34,1.01)}}
+
+test template-deck-cell-13 {Metal1 and Cont inside their clearance fail, the rails do not} -body {
+    list [places metal1_right edge_clearance] [places cont_left edge_clearance] [code cell_good]
+} -result {{(1.35,0.32;1.355,2.89)} {(0.085,0.5;0.09,0.66)} 0}
+
+test template-deck-cell-14 {a boundary 5 nm wider than whole sites, 5 nm higher than a row, or unlike its LEF fails} -body {
+    list [categories width_off] [categories height_off] [categories lef_differs]
+} -result {cell_width boundary boundary}
+
+test template-deck-cell-15 {a label on no Metal1 fails the run} -body {
+    list [code label_bare] [summary label_bare]
+} -result {2 {template.drc: SCRATCH/label_bare.gds: label Y of label_bare at (0.72,1.68) has no Metal1 under it}}
+
+test template-deck-cell-16 {a schematic port with no label fails the run} -body {
+    list [code port_unlabelled] [summary port_unlabelled]
+} -result {2 {template.drc: SCRATCH/port_unlabelled.gds: port_unlabelled has no label Y, a signal port of its schematic}}
+
+test template-deck-cell-17 {a block run that places no cell fails} -body {
+    list [code block_of_cells] [summary block_of_cells]
+} -result {2 {template.drc: SCRATCH/cell_good.gds: cell_good places no cell with a PR boundary}}
+
+test template-deck-cell-18 {a block run judges tap reach with the placement} -body {
+    list [code block_inv_alone] [categories block_inv_alone] [summary block_inv_alone]
+} -result {1 {tap_reach_nwell tap_reach_pwell} {template.drc: SCRATCH/inv_alone.gds: 2 violations, tap reach 15 um (block rules, 1 placed cells: tap_reach_nwell 1, tap_reach_pwell 1)}}
+
+test template-deck-cell-19 {Metal2 at 0.36 um from both edges passes, 5 nm closer to either fails} -body {
+    list [code metal2_limit] [places metal2_low metal2_edge] [places metal2_high metal2_edge]
+} -result {0 {(0.62,0.355;0.82,0.36)} {(0.62,3;0.82,3.005)}}
+
+# arrays
+test template-deck-array-1 {two rows in N, FN, FS and S with taps pass} -body {
+    list [code array_good] [summary array_good]
+} -result {0 {template.drc: SCRATCH/array_good.gds: passed (array rules, 6 placed cells), tap reach left out (the array does not hold a tap within reach of every cell)}}
+
+test template-deck-array-2 {a cell turned by 90 degrees} -body {
+    list [code array_rotated] [categories array_rotated]
+} -result {1 orientation}
+
+test template-deck-array-3 {an origin one grid step off a site edge} -body {
+    list [code array_off_grid] [categories array_off_grid] [places array_off_grid origin_grid]
+} -result {1 origin_grid {(2.405,0;4.325,3.36)}}
+
+test template-deck-array-4 {VSS meets VDD at a side and across a rail} -body {
+    list [categories array_side_rails] [places array_side_rails row_rails] [categories array_stacked] [places array_stacked row_rails]
+} -result {row_rails {(1.435,0;1.445,3.36)} row_rails {(0,3.355;1.44,3.365)}}
+
+test template-deck-array-5 {a placed cell outside the library} -body {
+    list [categories array_master] [places array_master master]
+} -result {master {(1.44,0;2.4,3.36)}}
+
+test template-deck-array-6 {a rail broken one grid step at a junction} -body {
+    list [categories array_rail_gap] [places array_rail_gap rail_continuity]
+} -result {rail_continuity {(1.44,-0.14;1.445,0.14)}}
+
+test template-deck-array-7 {bands that leave a notch or a gap where they merge} -body {
+    list [categories array_nwell_notch] [places array_nwell_notch nwell_band] [categories array_psd_gap] [places array_psd_gap psd_band]
+} -result {nwell_band {(1.75,1.62;2.71,1.625)} psd_band {(1.62,1.62;1.64,3.36)}}
 
 cleanupTests

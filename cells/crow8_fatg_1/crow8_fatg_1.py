@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from cellgen import (N_BOTTOM, N_TOP, P_BOTTOM, P_TOP, POLY_BOTTOM, POLY_TOP,  # noqa: E402
                      Cell, output_folder, write_sch)
 
-cell = Cell("crow8_fatg_1", sites=16)
+cell = Cell("crow8_fatg_1", sites=17)
 WIDTH = cell.width
 
 # poly rows of the gate contacts and their contacts
@@ -40,7 +40,7 @@ VIA_CI = (464, 504)
 COLUMNS = [
     ("s0", 51), ("g1", 73), ("s1", 65), ("g2", 51), ("s2a", 73), ("s2b", 102),
     ("g3", 73), ("s3", 73), ("g4", 81), ("s4", 92), ("g5", 51), ("s5", 62),
-    ("g6", 62), ("s6", 51), ("g7", 51), ("s7", 62), ("g8", 81), ("s8", 85),
+    ("g6", 62), ("s6", 51), ("g7", 51), ("s7", 62), ("g8", 129), ("s8", 85),
     ("g9", 68), ("s9", 51), ("g10", 51), ("s10", 51),
 ]
 
@@ -191,7 +191,7 @@ m2(X["s2a"] - 30, M2_AN[0], gate_x("an_t") + 30, M2_AN[1])
 x = pad("a_inv")
 via(x, M2_A, m1_half_x=21, m1_half_y=29)
 m1(x - 21, 305, x + 21, 391)
-vertical(X["s2b"], M2_A[0] - 9, P_CONTACT[1] + 10)
+vertical(X["s2b"], 231, P_CONTACT[1] + 10)
 via(X["s2b"], M2_A, m1_half_x=21, m1_half_y=29)
 x = gate_x("a_t")
 via(x, M2_A)
@@ -226,22 +226,23 @@ x = pad("ci_inv")
 m1(X["s6"], R5[0], x + 16, R5[1])
 vertical(x, RU_CONTACT[0], R5[1])
 
-# pin landings of 0.29 x 0.21 on access points (0.24 + 0.48 i, 0.84 j); where a landing sits under
-# a contact pad, the gap between them is filled so that no notch is left
+# pin landings of 0.29 x 0.21 on access points (0.24 + 0.48 i, 0.42 j); where a landing sits under
+# a contact pad, the gap between them is filled so that no notch is left. A lands below its strap
+# at s2b, and the wider gap before g8 leaves room for CI between the contacts of s7 and s8
 m1(19, 315, 77, 357)
-m1(643, 315, 701, 359)
-for name, x in (("s4", 720), ("s5", 864)):
+m1(403, 231, 461, 273)
+for name, x in (("s4", 720), ("s5", 816)):
     m1(x - 29, 483, x + 29, 525)
     m1(max(x - 29, X[name] - 37), 525, min(x + 29, X[name] + 37), VIA_P[0] - 1)
-m1(1123, R5[0], 1181, 525)
+m1(1171, R5[0], 1229, 525)
 
 # labels on the pin landings
 for name, x, y, use in [
-    ("A", 672, 336, "input"),
+    ("A", 432, 252, "input"),
     ("B", 720, 504, "input"),
-    ("CI", 1152, 504, "input"),
+    ("CI", 1200, 504, "input"),
     ("S", 48, 336, "output"),
-    ("CO", 864, 504, "output"),
+    ("CO", 816, 504, "output"),
     ("VDD", WIDTH // 2, 672, "power"),
     ("VSS", WIDTH // 2, 0, "ground"),
 ]:

@@ -3,8 +3,13 @@ source [file join $root flow template.tcl]
 
 namespace eval deck {
     variable root $::root
-    variable categories {tap_reach_nwell tap_reach_pwell}
-    variable usage "usage: tclsh qa/rules/template_deck.tcl ?--template FILE? ?--top CELL? ?--report FILE.lyrdb? FILE.gds"
+    variable modes {
+        cell {rail_width rail_layer pin_off_track nwell_edge psd_edge gate_window edge_clearance metal2_edge cell_width boundary}
+        array {master orientation origin_grid row_rails rail_continuity nwell_band psd_band}
+        block {master orientation origin_grid row_rails rail_continuity nwell_band psd_band tap_reach_nwell tap_reach_pwell}
+        reach {tap_reach_nwell tap_reach_pwell}
+    }
+    variable usage "usage: tclsh qa/rules/template_deck.tcl --mode cell|array|block|reach ?--template FILE? ?--top CELL? ?--report FILE.lyrdb? ?--lef FILE? ?--schematic FILE? ?--tap CELL? ?--cells NAMES? FILE.gds"
 }
 
 proc deck::refuse {message} {
@@ -15,11 +20,11 @@ proc deck::arguments {words} {
     variable root
     variable usage
 
-    set options [dict create template [file join $root flow crow8.template] top ""]
+    set options [dict create template [file join $root flow crow8.template] top "" tap "" cells ""]
     while {[llength $words] > 0} {
         set words [lassign $words flag]
         switch -glob -- $flag {
-            --template - --top - --report {
+            --template - --top - --report - --mode - --lef - --schematic - --tap - --cells {
                 if {[llength $words] == 0} {
                     refuse "$flag needs a value\n$usage"
                 }
@@ -39,6 +44,19 @@ proc deck::arguments {words} {
     }
     if {![dict exists $options gds]} {
         refuse "no GDS file given\n$usage"
+    }
+    if {![dict exists $options mode] || ![dict exists $::deck::modes [dict get $options mode]]} {
+        refuse "--mode must be one of [join [dict keys $::deck::modes] {, }]\n$usage"
+    }
+    if {[dict get $options mode] eq "cell"} {
+        foreach key {lef schematic} {
+            if {![dict exists $options $key]} {
+                refuse "--mode cell needs --$key\n$usage"
+            }
+        }
+    }
+    if {[dict get $options mode] in {array block} && [dict get $options cells] eq ""} {
+        refuse "--mode [dict get $options mode] needs --cells\n$usage"
     }
     if {![dict exists $options report]} {
         dict set options report [file rootname [dict get $options gds]].lyrdb
@@ -66,9 +84,7 @@ proc deck::bounds {value} {
 }
 
 # categories with their descriptions, and the items in order
-proc deck::read_report {path} {
-    variable categories
-
+proc deck::read_report {path categories} {
     if {[catch {open $path r} channel]} {
         refuse "$path: the deck wrote no report"
     }
@@ -99,13 +115,46 @@ proc deck::read_report {path} {
     return [list $descriptions $items]
 }
 
+# the SIZE of the one macro of a LEF file
+proc deck::lef_size {path name} {
+    if {[catch {open $path r} channel]} {
+        refuse "$path: cannot read"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp "MACRO $name\\s.*?\\mSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]
+            || ![string is double -strict $width] || ![string is double -strict $height]} {
+        refuse "$path: no SIZE of $name"
+    }
+    return [list $width $height]
+}
+
+# the signal ports of a cell's schematic netlist
+proc deck::signal_ports {path name} {
+    if {[catch {open $path r} channel]} {
+        refuse "$path: cannot read"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
+            return [lsearch -all -inline -not -regexp [lrange $words 2 end] {^(VDD|VSS)$}]
+        }
+    }
+    refuse "$path: no subcircuit $name"
+}
+
 proc deck::main {words} {
     variable root
+    variable modes
 
     set options [arguments $words]
     set gds [dict get $options gds]
     set report [dict get $options report]
-    set reach [dict get [template::read [dict get $options template]] tap_reach]
+    set mode [dict get $options mode]
+    set values [template::read [dict get $options template]]
     if {![file isfile $gds]} {
         refuse "$gds: no such file"
     }
@@ -119,7 +168,19 @@ proc deck::main {words} {
         set klayout $::env(KLAYOUT)
     }
     set command [list $klayout -b -r [file join $root qa rules template.drc] \
-        -rd input=$gds -rd report=$report -rd reach=$reach]
+        -rd input=$gds -rd report=$report -rd mode=$mode -rd reach=[dict get $values tap_reach]]
+    dict for {key value} $values {
+        lappend command -rd $key=$value
+    }
+    if {$mode eq "cell"} {
+        set name [expr {[dict get $options top] ne "" ? [dict get $options top] : [file rootname [file tail $gds]]}]
+        lassign [lef_size [dict get $options lef] $name] width height
+        lappend command -rd lef_width=$width -rd lef_height=$height \
+            -rd ports=[join [signal_ports [dict get $options schematic] $name] { }] -rd tap=[dict get $options tap]
+    }
+    if {$mode in {array block}} {
+        lappend command -rd cells=[dict get $options cells] -rd tap=[dict get $options tap]
+    }
     if {[dict get $options top] ne ""} {
         lappend command -rd top=[dict get $options top]
     }
@@ -130,7 +191,15 @@ proc deck::main {words} {
         refuse "$gds: klayout did not finish\n[string trim $output]"
     }
 
-    lassign [read_report $report] descriptions items
+    set placed ""
+    if {$mode in {array block}} {
+        if {![regexp -line {^template\.drc: placed ([0-9]+) cells$} $output -> number]} {
+            refuse "$gds: the deck gave no count of placed cells"
+        }
+        set placed ", $number placed cells"
+    }
+    lassign [read_report $report [dict get $modes $mode]] descriptions items
+    set counts [dict create]
     foreach item $items {
         lassign $item category cell place
         set description ""
@@ -138,14 +207,28 @@ proc deck::main {words} {
             set description ": [dict get $descriptions $category]"
         }
         puts "$category at $place in $cell$description"
+        dict incr counts $category
     }
 
+    set left_out ""
+    switch -- $mode {
+        cell { set left_out ", tap reach left out (a cell alone is out of reach by design)" }
+        array { set left_out ", tap reach left out (the array does not hold a tap within reach of every cell)" }
+    }
+    set reach [dict get $values tap_reach]
+    set judged [expr {$mode in {block reach} ? ", tap reach $reach um" : ""}]
+    set rules [expr {$mode eq "reach" ? "" : " ($mode rules$placed"}]
     set count [llength $items]
     if {$count == 0} {
-        puts "template.drc: $gds: passed, tap reach $reach um"
+        puts "template.drc: $gds: passed$judged[expr {$rules eq "" ? "" : "$rules)"}]$left_out"
         return 0
     }
-    puts "template.drc: $gds: $count [expr {$count == 1 ? "violation" : "violations"}], tap reach $reach um"
+    set listed {}
+    dict for {category number} $counts {
+        lappend listed "$category $number"
+    }
+    set kinds [expr {$rules eq "" ? "" : "$rules: [join $listed {, }])"}]
+    puts "template.drc: $gds: $count [expr {$count == 1 ? "violation" : "violations"}]$judged$kinds$left_out"
     return 1
 }
 

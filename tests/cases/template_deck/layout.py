@@ -9,9 +9,20 @@ layers = {
     "gatpoly": (5, 0),
     "cont": (6, 0),
     "metal1": (8, 0),
+    "metal2": (10, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
     "boundary": (189, 4),
+}
+
+# place CELL X Y ORIENTATION puts the cell's origin at X Y; mx is the older name of FS
+ORIENTATIONS = {
+    "N": db.DTrans.R0,
+    "FS": db.DTrans.M0,
+    "mx": db.DTrans.M0,
+    "FN": db.DTrans.M90,
+    "S": db.DTrans.R180,
+    "R90": db.DTrans.R90,
 }
 
 
@@ -44,8 +55,8 @@ def build(path, cells):
             current = layout.create_cell(name)
 
         if keyword == "place":
-            if len(words) not in (4, 5) or (len(words) == 5 and words[4] != "mx"):
-                fail(path, number, "expected place CELL X Y ?mx?")
+            if len(words) not in (4, 5) or (len(words) == 5 and words[4] not in ORIENTATIONS):
+                fail(path, number, f"expected place CELL X Y ?{'|'.join(ORIENTATIONS)}?")
             child = layout.cell(words[1])
             if child is None:
                 library = os.path.join(cells, words[1] + ".gds")
@@ -53,9 +64,14 @@ def build(path, cells):
                     fail(path, number, f"{library} is missing, run make gds")
                 layout.read(library)
                 child = layout.cell(words[1])
-            flip = len(words) == 5
-            placement = db.DCplxTrans(1.0, 0.0, flip, float(words[2]), float(words[3]))
+            rotation = ORIENTATIONS[words[4] if len(words) == 5 else "N"]
+            placement = db.DTrans(rotation, float(words[2]), float(words[3]))
             current.insert(db.DCellInstArray(child.cell_index(), placement))
+        elif keyword == "label":
+            if len(words) != 4:
+                fail(path, number, "expected label NAME X Y")
+            index = layout.layer(8, 25)
+            current.shapes(index).insert(db.DText(words[1], float(words[2]), float(words[3])))
         elif keyword in layers:
             if len(words) != 5:
                 fail(path, number, f"expected {keyword} X1 Y1 X2 Y2")

@@ -11,9 +11,9 @@ On a fresh machine with the tools below, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of the library into build/: netlists from the schematics, GDS and LEF from the layouts, the site LEF, the Liberty files of both corners from ngspice characterisation, and the Verilog models |
-| `make check` | builds the views, runs the unit tests (closing with one `N passed, N failed` line), `make char-check` and `make levels`, routes the block and runs the tap-reach rule on it, writes the adder figures, and runs `signoff run signoff/crow8.toml` whole |
+| `make check` | builds the views, runs the unit tests (closing with one `N passed, N failed` line), `make char-check` and `make levels`, routes the block, runs the template deck on every cell, the abutment array and the block, writes the adder figures, and runs `signoff run signoff/crow8.toml` whole |
 
-`make -j N` shares N cores among the steps. `make char` runs only the characterisation and prints its time per corner, and `make char-check` compares one table point of each cell with a 1 ps run and three pin capacitances with hand sums. `make levels` loads every node of crow8_fatg_1 and crow8_fa15_1 with the QA kit's test current at both corners, reads each weak node 2 ns after an input edge, and prints the weak ones. `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the adder bench deck over the committed ones after a change. `make block` places and routes the block adders4 with OpenROAD-flow-scripts from `$FLOW_HOME`, into build/block/, and `make block-report` writes its figures to reports/block.md, with one routed carry path of each adder simulated in ngspice beside OpenSTA's delay for it. `make template-deck-block` runs the tap-reach rule of the template deck on the routed block. `make adders` runs the adder bench under `signoff sim` at both corners, compares one of its delays with OpenSTA and one row's power with a hand sum, and writes reports/adders.md and reports/adders.csv (doc/adders.rst). `.ci/run` is what CI runs: it installs the distribution's packages that the project uses, sets HOME to an empty folder, runs `make check` and prints signoff/pending.
+`make -j N` shares N cores among the steps. `make char` runs only the characterisation and prints its time per corner, and `make char-check` compares one table point of each cell with a 1 ps run and three pin capacitances with hand sums. `make levels` loads every node of crow8_fatg_1 and crow8_fa15_1 with the QA kit's test current at both corners, reads each weak node 2 ns after an input edge, and prints the weak ones. `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the adder bench deck over the committed ones after a change. `make block` places and routes the block adders4 with OpenROAD-flow-scripts from `$FLOW_HOME`, into build/block/, and `make block-report` writes its figures to reports/block.md, with one routed carry path of each adder simulated in ngspice beside OpenSTA's delay for it. `make template-deck` runs the template deck (doc/qa.rst) on every library cell alone, on the abutment array that qa/rules/abut.py builds and on the routed block, which `make block` must have routed, and `make template-deck-block` runs it on the routed block alone. `make adders` runs the adder bench under `signoff sim` at both corners, compares one of its delays with OpenSTA and one row's power with a hand sum, and writes reports/adders.md and reports/adders.csv (doc/adders.rst). `.ci/run` is what CI runs: it installs the distribution's packages that the project uses, sets HOME to an empty folder, runs `make check` and prints signoff/pending.
 
 ## Sign-off
 
@@ -29,13 +29,13 @@ The project uses these tools where the machine has them. None of their files is 
 | xschem 3.4 | schematics and symbols, netlisted in batch |
 | Magic 8.3 | layouts, GDS and LEF |
 | netgen | LVS, run by signoff |
-| KLayout 0.30 | the kit's DRC deck, run by signoff, and the template deck's tap-reach rule |
+| KLayout 0.30 | the kit's DRC deck, run by signoff, and the template deck with its abutment array (KLayout Ruby and Python) |
 | ngspice 45 | benches and characterisation |
 | OpenSTA and Yosys | read the Liberty files in the unit tests; OpenSTA also times a path through crow8_fa28_1 in tests/sta.test and one arc of the adder bench, and Yosys with ABC maps the kit's stand-in full adder |
 | Icarus Verilog 13 | runs the Verilog models in the unit tests |
 | OpenROAD-flow-scripts | routes the block |
 | Tcl 8.6 with tcltest | flow scripts and unit tests |
-| Python 3 | the generators of the layouts and schematics of crow8_fatg_1 and crow8_fa15_1 |
+| Python 3 | the generators of the layouts and schematics of crow8_fatg_1 and crow8_fa15_1, and the abutment array's builder with the klayout module |
 | GNU make | the build |
 
 The process kit is ihp-sg13g2 under `$PDK_ROOT`, which must be set. `$FLOW_HOME` must name the flow folder of OpenROAD-flow-scripts for the block.
@@ -50,7 +50,7 @@ The process kit is ihp-sg13g2 under `$PDK_ROOT`, which must be set. `$FLOW_HOME`
 | char/ | the characteriser and the Liberty writer |
 | flow/ | the template file, the scripts for netlists, GDS, LEF and Verilog, the shared part of the layout generators, and the block's platform scripts, report script and carry-path run |
 | block/ | the block adders4, with 4-bit ripple-carry adders of crow8_fa28_1, crow8_fatg_1 and crow8_fa15_1: netlist, SDC, flow configuration and dont_touch script |
-| qa/ | the QA kit: the template deck's tap-reach rule and its runner, and the node-level bench |
+| qa/ | the QA kit: the template deck, its runner and the abutment array's builder, and the node-level bench |
 | reports/ | the routed block report, generated by `make block-report`, and the adder figures with their CSV, generated by `make adders` |
 | benches/ | signoff benches, and the adder bench's generator, reader and checks |
 | signoff/ | configuration, locked limits, pending list |

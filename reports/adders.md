@@ -12,8 +12,8 @@ The delay of a transition runs from the 50% crossing of the first input to switc
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | kit_xor2_1 | sg13g2_xor2_1 | 14.52 | 10 | 1.452 | 104.0 | X rise, 000 to 011 (from B) | 8.414 | 0.875 | 0 | 0 |
 | 2 | fa15_1 | crow8_fa15_1 | 22.58 | 15 | 1.505 | 828.6 | S rise, 000 to 001 (from CI) | 22.090 | 18.304 | 8 | 0 |
-| 3 | fatg_1 | crow8_fatg_1 | 25.80 | 20 | 1.290 | 293.2 | S fall, 111 to 101 (from B) | 22.987 | 6.740 | 11 | 0 |
-| 4 | fa28_1 | crow8_fa28_1 | 27.42 | 28 | 0.979 | 213.3 | S rise, 110 to 001 (from CI) | 19.655 | 4.193 | 0 | 0 |
+| 3 | fa28_1 | crow8_fa28_1 | 27.42 | 28 | 0.979 | 213.3 | S rise, 110 to 001 (from CI) | 19.655 | 4.193 | 0 | 0 |
+| 4 | fatg_1 | crow8_fatg_1 | 27.42 | 20 | 1.371 | 295.8 | S fall, 111 to 101 (from B) | 23.128 | 6.842 | 10 | 0 |
 | 5 | kit_fa | sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1, sg13g2_xor2_1 | 50.80 | 34 | 1.494 | 245.7 | S rise, 000 to 001 (from CI) | 22.827 | 5.608 | 12 | 0 |
 
 ## slow_1p08V_125C
@@ -22,8 +22,8 @@ The delay of a transition runs from the 50% crossing of the first input to switc
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | kit_xor2_1 | sg13g2_xor2_1 | 14.52 | 10 | 1.452 | 165.0 | X rise, 000 to 011 (from B) | 6.771 | 1.117 | 0 | 0 |
 | 2 | fa15_1 | crow8_fa15_1 | 22.58 | 15 | 1.505 | 1715.0 | S rise, 000 to 001 (from CI) | 16.628 | 28.516 | 8 | 1 |
-| 3 | fatg_1 | crow8_fatg_1 | 25.80 | 20 | 1.290 | 469.2 | S fall, 111 to 101 (from B) | 18.552 | 8.705 | 9 | 0 |
-| 4 | fa28_1 | crow8_fa28_1 | 27.42 | 28 | 0.979 | 340.3 | S rise, 110 to 001 (from CI) | 15.677 | 5.335 | 0 | 0 |
+| 3 | fa28_1 | crow8_fa28_1 | 27.42 | 28 | 0.979 | 340.3 | S rise, 110 to 001 (from CI) | 15.677 | 5.335 | 0 | 0 |
+| 4 | fatg_1 | crow8_fatg_1 | 27.42 | 20 | 1.371 | 474.2 | S fall, 111 to 101 (from B) | 18.675 | 8.856 | 8 | 0 |
 | 5 | kit_fa | sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1, sg13g2_xor2_1 | 50.80 | 34 | 1.494 | 394.3 | CO rise, 000 to 011 (from CI) | 18.253 | 7.196 | 12 | 0 |
 
 At slow_1p08V_125C, output S of fa15_1 ends the vector from 000 to 001 at 0.590 V, farther than 10% of the supply from its rail, so the next vector starts from there.

@@ -9,13 +9,13 @@ The block adders4 is placed and routed by OpenROAD-flow-scripts on crow8Site wit
 | Run | `make block`, flow variant `base`, design adders4 on platform crow8 |
 | Die | 47.04 x 40.32 um |
 | Core | 37.44 x 26.88 um (78 sites by 8 rows), origin at (4.80, 6.72) um |
-| Utilisation | 53.5% by logic cells, 60.3% with taps |
-| Total wire length | 725 um (Metal2 294, Metal3 372, Metal4 58) |
+| Utilisation | 54.2% by logic cells, 60.9% with taps |
+| Total wire length | 736 um (Metal2 288, Metal3 349, Metal4 98) |
 | Detailed router violations | 0 |
-| Worst setup slack | 0.552 ns at a period of 4.50 ns |
+| Worst setup slack | 0.537 ns at a period of 4.50 ns |
 | Taps | 16 endcaps and 5 inner taps |
 | Largest gap between taps along a rail | 29.76 um at VDD (NWell), 29.76 um at VSS (substrate) |
-| Supply pins | 408 of 408 on their supply net, VDD and VSS in one piece |
+| Supply pins | 406 of 406 on their supply net, VDD and VSS in one piece |
 
 ## Carry chains
 
@@ -23,12 +23,12 @@ Each ripple carry runs from its carry-in port to the end that the table names. O
 
 | Adder | Span | Minimum (ns) | Maximum (ns) |
 |---|---|---|---|
-| fa28 (4 x crow8_fa28_1) | carry_in to carry_out, less the input delay of 0.40 ns: the input buffer and the CI to CO arcs of the adders | 0.932 (rising) | 1.070 (falling) |
-| fa28 | fa28_bit_0/CI to fa28_bit_3/CO: from the first CI to the last CO | 0.793 | 0.933 |
-| fatg (4 x crow8_fatg_1) | fatg_carry_in to fatg_bit_3/CO, less the input delay of 0.40 ns: the input buffer, the CI to CO arcs of the adders and the buffer after each CO but the last | 0.843 (falling) | 1.085 (rising) |
-| fatg | fatg_bit_0/CI to fatg_bit_3/CO: from the first CI to the last CO | 0.674 | 0.908 |
-| fa15 (4 x crow8_fa15_1) | fa15_carry_in to fa15_bit_3/CO, less the input delay of 0.40 ns: the input buffer, the CI to CO arcs of the adders and the buffer after each CO but the last | 0.627 (falling) | 0.993 (rising) |
-| fa15 | fa15_bit_0/CI to fa15_bit_3/CO: from the first CI to the last CO | 0.494 | 0.828 |
+| fa28 (4 x crow8_fa28_1) | carry_in to carry_out, less the input delay of 0.40 ns: the input buffer and the CI to CO arcs of the adders | 0.928 (rising) | 1.066 (falling) |
+| fa28 | fa28_bit_0/CI to fa28_bit_3/CO: from the first CI to the last CO | 0.792 | 0.932 |
+| fatg (4 x crow8_fatg_1) | fatg_carry_in to fatg_bit_3/CO, less the input delay of 0.40 ns: the input buffer, the CI to CO arcs of the adders and the buffer after each CO but the last | 0.846 (falling) | 1.086 (rising) |
+| fatg | fatg_bit_0/CI to fatg_bit_3/CO: from the first CI to the last CO | 0.676 | 0.908 |
+| fa15 (4 x crow8_fa15_1) | fa15_carry_in to fa15_bit_3/CO, less the input delay of 0.40 ns: the input buffer, the CI to CO arcs of the adders and the buffer after each CO but the last | 0.627 (falling) | 0.994 (rising) |
+| fa15 | fa15_bit_0/CI to fa15_bit_3/CO: from the first CI to the last CO | 0.496 | 0.831 |
 
 ## Carry paths in ngspice
 
@@ -36,18 +36,18 @@ flow/carry_path.tcl simulates one routed carry path of each adder in ngspice, fr
 
 | Adder | Corner | Path | Carry-in edge | ngspice (ns) | OpenSTA (ns) | Difference | Verdict |
 |---|---|---|---|---|---|---|---|
-| fa28 (4 bits) | slow_1p08V_125C | carry_in to fa28_bit_3/CO, A = 1 and B = 0 | rising | 0.954 | 0.910 | -4.5% | within 10% |
-| fa28 (4 bits) | slow_1p08V_125C | carry_in to fa28_bit_3/CO, A = 1 and B = 0 | falling | 1.046 | 1.047 | +0.0% | within 10% |
-| fatg (4 bits) | slow_1p08V_125C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | rising | 0.940 | 1.064 | +13.2% | MISS |
-| fatg (4 bits) | slow_1p08V_125C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | falling | 0.866 | 0.918 | +6.0% | within 10% |
-| fatg (4 bits) | typ_1p20V_25C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | rising | 0.581 | 0.648 | +11.6% | MISS |
-| fatg (4 bits) | typ_1p20V_25C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | falling | 0.527 | 0.545 | +3.4% | within 10% |
-| fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.714 | 0.970 | +35.8% | MISS |
-| fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.677 | 0.808 | +19.4% | MISS |
-| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.439 | 0.621 | +41.5% | MISS |
-| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.413 | 0.477 | +15.5% | MISS |
+| fa28 (4 bits) | slow_1p08V_125C | carry_in to fa28_bit_3/CO, A = 1 and B = 0 | rising | 0.952 | 0.908 | -4.6% | within 10% |
+| fa28 (4 bits) | slow_1p08V_125C | carry_in to fa28_bit_3/CO, A = 1 and B = 0 | falling | 1.044 | 1.045 | +0.0% | within 10% |
+| fatg (4 bits) | slow_1p08V_125C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | rising | 0.940 | 1.066 | +13.4% | MISS |
+| fatg (4 bits) | slow_1p08V_125C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | falling | 0.867 | 0.919 | +6.1% | within 10% |
+| fatg (4 bits) | typ_1p20V_25C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | rising | 0.580 | 0.649 | +11.9% | MISS |
+| fatg (4 bits) | typ_1p20V_25C | fatg_carry_in to fatg_bit_3/CO, A = 1 and B = 0 | falling | 0.526 | 0.545 | +3.6% | within 10% |
+| fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.716 | 0.972 | +35.8% | MISS |
+| fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.679 | 0.810 | +19.3% | MISS |
+| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.440 | 0.623 | +41.6% | MISS |
+| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.414 | 0.478 | +15.5% | MISS |
 
-Misses (6 of 10 comparisons): fatg at slow_1p08V_125C, rising carry-in (+13.2%); fatg at typ_1p20V_25C, rising carry-in (+11.6%); fa15 at slow_1p08V_125C, rising carry-in (+35.8%); fa15 at slow_1p08V_125C, falling carry-in (+19.4%); fa15 at typ_1p20V_25C, rising carry-in (+41.5%); fa15 at typ_1p20V_25C, falling carry-in (+15.5%).
+Misses (6 of 10 comparisons): fatg at slow_1p08V_125C, rising carry-in (+13.4%); fatg at typ_1p20V_25C, rising carry-in (+11.9%); fa15 at slow_1p08V_125C, rising carry-in (+35.8%); fa15 at slow_1p08V_125C, falling carry-in (+19.3%); fa15 at typ_1p20V_25C, rising carry-in (+41.6%); fa15 at typ_1p20V_25C, falling carry-in (+15.5%).
 
 ## Outputs driven through a channel
 
@@ -55,14 +55,14 @@ The CO of crow8_fatg_1 and of crow8_fa15_1 is driven only through a transmission
 
 | Pin | Load (fF) | max_capacitance (fF) | Verdict |
 |---|---|---|---|
-| fa15_bit_0/CO | 3.09 | 3.00 | over the limit |
-| fa15_bit_1/CO | 3.51 | 3.00 | over the limit |
-| fa15_bit_2/CO | 3.68 | 3.00 | over the limit |
-| fa15_bit_3/CO | 3.34 | 3.00 | over the limit |
-| fatg_bit_0/CO | 3.40 | 6.00 | within |
-| fatg_bit_1/CO | 3.23 | 6.00 | within |
-| fatg_bit_2/CO | 3.32 | 6.00 | within |
-| fatg_bit_3/CO | 3.63 | 6.00 | within |
+| fa15_bit_0/CO | 3.20 | 3.00 | over the limit |
+| fa15_bit_1/CO | 3.30 | 3.00 | over the limit |
+| fa15_bit_2/CO | 3.73 | 3.00 | over the limit |
+| fa15_bit_3/CO | 3.54 | 3.00 | over the limit |
+| fatg_bit_0/CO | 3.39 | 6.00 | within |
+| fatg_bit_1/CO | 3.30 | 6.00 | within |
+| fatg_bit_2/CO | 3.29 | 6.00 | within |
+| fatg_bit_3/CO | 3.26 | 6.00 | within |
 
 4 of 8 such outputs carry more than their max_capacitance.
 
@@ -73,9 +73,9 @@ The CO of crow8_fatg_1 and of crow8_fa15_1 is driven only through a transmission
 | crow8_buf_1 | CORE | 35 | 225.79 |
 | crow8_fa15_1 | CORE | 4 | 90.32 |
 | crow8_fa28_1 | CORE | 4 | 109.67 |
-| crow8_fatg_1 | CORE | 4 | 103.22 |
-| crow8_fill_1 | CORE_SPACER | 20 | 32.26 |
-| crow8_fill_2 | CORE_SPACER | 114 | 367.72 |
+| crow8_fatg_1 | CORE | 4 | 109.67 |
+| crow8_fill_1 | CORE_SPACER | 22 | 35.48 |
+| crow8_fill_2 | CORE_SPACER | 111 | 358.04 |
 | crow8_inv_1 | CORE | 1 | 4.84 |
 | crow8_tap | CORE_WELLTAP | 21 | 67.74 |
 | crow8_tie | CORE | 1 | 4.84 |
