@@ -961,7 +961,7 @@ arc, a 40 ps slew into 3 fF, and the pin-capacitance runs, at
 typ_1p20V_25C. The delays are the worst over the side states and inputs. As
 for crow8_fa28_1, the run's script was not kept in the project.
 
-.. list-table:: Sizing run of crow8_fatg_1 at typ_1p20V_25C, 40 ps slew, 3 fF (ps, and pin capacitance in fF)
+.. list-table:: Sizing run of crow8_fatg_1 (16-site layout) at typ_1p20V_25C, 40 ps slew, 3 fF (ps, and pin capacitance in fF)
    :header-rows: 1
    :widths: 34 11 11 11 11 22
 
