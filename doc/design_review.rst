@@ -64,10 +64,13 @@ marked not built yet, with the part that will cover it.
        are swept after a transient sequence has set their state.
      - qa/levels.tcl loads each node of an extracted cell with the test
        current in every input state (QA kit chapter), with tests/levels.test
-       on the weak line just past 10% on either rail. It has judged
-       crow8_fatg_1 at both corners (Cells chapter). Not built yet: the DC
-       agreement of tdrop.tcl's verdicts with it on all 11 cells, and the
-       floating case.
+       on the weak line just past 10% on either rail. qa/agreement.tcl loads
+       every node that tdrop.tcl judges towards both rails, in every vector
+       of every built cell at both corners, and reports/qa.md gives the
+       agreement count (``make agreement``), with tests/qa.test on the 10%
+       line on both rails and on the floating case. crow8_tie is judged from
+       its power-up state. crow8_xor2gdi_1 and crow8_dcarry_1 are not built
+       yet.
    * - DR4
      - qa.tcl exited non-zero on any flagged node, although crow8_xor2gdi_1
        and crow8_fa15_1 have weak nodes by design and crow8_dcarry_1 and
@@ -79,8 +82,10 @@ marked not built yet, with the part that will cover it.
        written to reports/qa_verdicts.csv, a generated file that signoff's
        [[rebuilt]] holds equal to a fresh run. tdrop.tcl judges
        state-holding cells over a sequence.
-     - Not built yet: the [[fault]] entry for the cut transmission gate in
-       crow8_fa15_1, and [[rebuilt]] of the verdict file.
+     - qa/qa.tcl with ``--node``, ``make qa`` and reports/qa_verdicts.csv
+       under [[rebuilt]], and the [[fault]] fa15_tg_cut, which removes the
+       PMOS of the carry gate and must make ``tclsh qa/qa.tcl --node CO``
+       flag CO while the clean copy passes.
    * - DR5
      - The weak low of the 5T XOR stays above the 20% point for a long time
        at the typical corner, so neither the characteriser nor signoff's

@@ -1,17 +1,19 @@
 QA kit
 ======
 
-The QA kit holds the checks that are run on a handed cell or block. It now
-holds the template deck in qa/rules/template.drc, with its runner
+The QA kit holds the checks that are run on a handed cell or block. It holds
+the template deck in qa/rules/template.drc, with its runner
 qa/rules/template_deck.tcl and the abutment array that qa/rules/abut.py
-builds, and the node-level bench qa/levels.tcl. The deck reads a GDS file in
-KLayout and judges what the crow8 template adds to the kit's own rules: rails,
-pins on tracks, well and implant bands, gate windows, edge clearances, the
-cell boundary, the placement of cells in rows and the reach of taps. The
-kit's DRC deck judges spacing and width, and signoff runs it, so the template
-deck does not repeat those rules. The bench loads every node of an extracted
-cell with a test current and reports the nodes that a pass device leaves
-weak.
+builds, the netlist checks qa/tdrop.tcl and qa/bodytie.tcl with qa/qa.tcl
+that runs both, their agreement run against ngspice in qa/agreement.tcl, and
+the node-level bench qa/levels.tcl. The deck reads a GDS file in KLayout and
+judges what the crow8 template adds to the kit's own rules: rails, pins on
+tracks, well and implant bands, gate windows, edge clearances, the cell
+boundary, the placement of cells in rows and the reach of taps. The kit's DRC
+deck judges spacing and width, and signoff runs it, so the template deck does
+not repeat those rules. The netlist checks read a cell's schematic netlist and
+judge the levels that its nodes reach and the ties of its device bodies, which
+the kit's LVS accepts whatever they are.
 
 Template deck
 -------------
@@ -383,7 +385,7 @@ tests/faults/ to a copy of the project, and signoff's faults check confirms
 on every run that the command passes on a clean copy and fails on the
 patched one with the stated words.
 
-.. list-table:: Faults of the template deck
+.. list-table:: Faults of the QA kit
    :header-rows: 1
    :widths: 20 50 30
 
@@ -400,6 +402,126 @@ patched one with the stated words.
    * - pin_off_track
      - moves the Metal1 of crow8_inv_1's A pin right by 5 nm
      - ``make template-deck`` with pin_off_track
+   * - pmos_bulk_moved
+     - moves the bulk of crow8_inv_1's PMOS from VDD to Y in the schematic
+     - ``make bodytie`` with the flagged bulk
+   * - fa15_tg_cut
+     - removes MPc1, the PMOS of the gate that passes CI to CO, from
+       crow8_fa15_1's schematic; the layout is left as drawn, because the
+       check reads the schematic netlist
+     - ``tclsh qa/qa.tcl --node CO`` with CO flagged
+
+Threshold-drop check
+--------------------
+
+qa/tdrop.tcl reads one subcircuit of an xschem netlist, whose PININFO line
+gives the inputs and outputs, and judges every net except VDD, VSS and the
+inputs in every input vector at switch level. A device conducts when its gate
+is at the level that turns it on, and a level that is weak still turns a
+device on. Each net then takes its level from the rails and inputs that
+conducting devices tie it to:
+
+.. list-table:: Levels of the threshold-drop check
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Level
+     - When
+   * - strong
+     - a path of PMOS devices to a high, or of NMOS devices to a low, ties the
+       net to a rail or an input, so a restoring device among the paths makes
+       the level strong
+   * - weak high, weak low
+     - the net reaches a high only through paths with an NMOS, or a low only
+       through paths with a PMOS
+   * - floating
+     - no conducting device ties the net to a rail or an input
+   * - undecided
+     - the net is tied to both levels, or a device whose gate is undecided
+       could drive a weak net the other way
+
+A strong level holds against a device whose gate is undecided, as a driver
+holds its node against a pass device. The levels are settled again until no
+net changes, and a cell that has not settled after four rounds for each net
+stops the check with exit 2. A cell that holds state is judged from a stated start rather
+than vector by vector: ``--start NET=0|1`` gives the start, and crow8_tie is
+judged from the power-up state that benches/tie_powerup.sp holds to its
+specification rows, HI high and LO low. Without a start its two nets are
+undecided.
+
+A net is flagged when it is weak, floating or undecided in some vector and
+drives a gate or is an output. A net that is weak but drives no gate, such as
+the inner node of a series stack, is reported and not flagged. The verdict of
+each net names the vectors of each level and the gates that the net drives.
+
+Body-tie check
+--------------
+
+qa/bodytie.tcl requires that each PMOS bulk reaches VDD and each NMOS bulk
+reaches VSS as LVS sees it, with the ntap1 and ptap1 devices taken as wires.
+A bulk on any other net, an inner node, an input or the other rail, is
+flagged with the device and the net, and so is a bulk whose ties reach both
+rails. A cell with no ties of its own is read with the ties of crow8_tap
+(``--tap``), which joins well to VDD and sub! to VSS. For the tapless row
+cells, whose schematics name the bulk VDD or VSS, the check reduces to the
+net's name, because LVS gives an untied well the schematic's body net.
+
+This is also its limit. A handed cell whose PMOS sits in an NWell island that
+no tap reaches still names the bulk VDD, and bodytie passes it
+(tests/bodytie.test, bodytie-miss-1, a listed miss in signoff/pending). The
+template deck's tap-reach rule and the kit's LU.a catch it in a block.
+
+Verdicts
+--------
+
+``tclsh qa/qa.tcl CELL.spice`` runs both checks and prints one verdict a
+node and one a device bulk, with ``--tap``, ``--start`` and ``--csv FILE``
+as above. ``--node NAME`` limits the verdict to one node and leaves the bulks
+out. It exits 0 when nothing is flagged, 1 when anything is, and 2 when the
+netlist cannot be read (a missing file, a subcircuit with no ``.ends``, a
+device line cut short, a device that the kit cannot judge, a missing
+PININFO) or a node that ``--node`` names does not exist.
+
+``make qa`` writes build/qa/qa_verdicts.csv for every library cell. A cell
+with weak nodes by design, crow8_fa15_1, is flagged there and does not stop
+the build. reports/qa_verdicts.csv is the committed copy, generated by the
+same run, and signoff's [[rebuilt]] holds it equal to the fresh one, so any
+change in a verdict fails the sign-off. ``make bodytie`` runs the body-tie
+check on every library cell and fails when a bulk is flagged.
+
+DC agreement
+------------
+
+qa/agreement.tcl proves tdrop's verdicts on the extracted netlist. For every
+library cell, every input vector and both corners, each judged node is loaded
+in turn by the 10 nA test current, towards VSS and then towards VDD, in one
+operating point each. The load fades out within 20 mV past the rail that it
+pulls towards, so that a floating node settles at that rail instead of
+running away. A node is floating when it follows the load to within 10% of
+VDD of both rails, degraded when the load pulls it more than 10% of VDD from
+the rail it sits at unloaded, and full otherwise. A strong tdrop level agrees
+with full, a weak one with degraded, and floating with floating.
+
+Node names are mapped from the schematic to the extracted netlist by one rule
+(x1/n becomes x1_n, compared without case), and a judged node that the
+extracted netlist does not hold stops the run with exit 2 before anything is
+simulated, because ngspice would simulate a new node at about 0 V.
+``make agreement`` runs every cell at both corners and writes reports/qa.md
+with the table and the agreement count. A disagreement is listed in
+signoff/pending as a miss and does not fail CI.
+
+Tests of the netlist checks
+---------------------------
+
+tests/bodytie.test and tests/qa.test run the checks on netlists written in
+tests/cases/bodytie/ and tests/cases/qa/: a strong, a weak, a floating and a
+restored node, a transmission gate, a weak node that drives no gate, a cell
+that holds state with and without its start, bulks on an inner node, on the
+other rail and on a well tied to both rails, ties in either order, a tapless
+cell with and without the tap's ties, the listed miss above, the agreement
+reader's 10% line just inside and just past on both rails, the floating case,
+a hierarchical and a misnamed node, and missing, garbled or cut-short inputs,
+which fail with exit 2.
 
 Node levels
 -----------
