@@ -431,71 +431,71 @@ A = 1 and B = 0.
    * - fa28
      - slow_1p08V_125C
      - rising
-     - 0.954
-     - 0.910
-     - -4.5%
+     - 0.952
+     - 0.908
+     - -4.6%
      - within
    * - fa28
      - slow_1p08V_125C
      - falling
-     - 1.046
-     - 1.047
+     - 1.044
+     - 1.045
      - +0.0%
      - within
    * - fatg
      - slow_1p08V_125C
      - rising
      - 0.940
-     - 1.064
-     - +13.2%
+     - 1.066
+     - +13.4%
      - miss
    * - fatg
      - slow_1p08V_125C
      - falling
-     - 0.866
-     - 0.918
-     - +6.0%
+     - 0.867
+     - 0.919
+     - +6.1%
      - within
    * - fatg
      - typ_1p20V_25C
      - rising
-     - 0.581
-     - 0.648
-     - +11.6%
+     - 0.580
+     - 0.649
+     - +11.9%
      - miss
    * - fatg
      - typ_1p20V_25C
      - falling
-     - 0.527
+     - 0.526
      - 0.545
-     - +3.4%
+     - +3.6%
      - within
    * - fa15
      - slow_1p08V_125C
      - rising
-     - 0.714
-     - 0.970
+     - 0.716
+     - 0.972
      - +35.8%
      - miss
    * - fa15
      - slow_1p08V_125C
      - falling
-     - 0.677
-     - 0.808
-     - +19.4%
+     - 0.679
+     - 0.810
+     - +19.3%
      - miss
    * - fa15
      - typ_1p20V_25C
      - rising
-     - 0.439
-     - 0.621
-     - +41.5%
+     - 0.440
+     - 0.623
+     - +41.6%
      - miss
    * - fa15
      - typ_1p20V_25C
      - falling
-     - 0.413
-     - 0.477
+     - 0.414
+     - 0.478
      - +15.5%
      - miss
 
@@ -503,10 +503,12 @@ OpenSTA is slower than ngspice wherever the two differ by more than 5%, and
 most of the difference lies in the buffers that drive a CI. OpenSTA loads
 them with the pin capacitance of CI from the Liberty file, which is the
 largest over the states of the other inputs, while the path's state draws
-less. In the crow8_fatg_1 adder, 94 ps of the 124 ps at the slow corner lie
-in the four buffers that drive a CI (the three carry buffers take 205 to
-209 ps each in ngspice and 234 to 236 ps in OpenSTA), and the rest in the
-four CI to CO arcs (42 to 45 ps against 49 to 52 ps). In the crow8_fa15_1
+less. In the run before crow8_fatg_1 grew to 17 sites, whose differences
+were within 0.3 points of those above, 94 ps of the 124 ps of the
+crow8_fatg_1 adder at the slow corner lay in the four buffers that drive a
+CI (the three carry buffers took 205 to 209 ps each in ngspice and 234 to
+236 ps in OpenSTA), and the rest in the four CI to CO arcs (42 to 45 ps
+against 49 to 52 ps). In the crow8_fa15_1
 adder the Liberty file gives CI a rise capacitance of 14.39 fF at the slow
 corner, from the state A = B = 0, where CI rising pulls the weak X and sn
 with it. With A = 1 and B = 0, the state of the path, CI draws 7.51 fF, and
@@ -517,7 +519,7 @@ the same run the wire capacitance of fatg_carry_out_of[3] is 0.52471 fF as
 read from the SPEF and 0.5247 fF in OpenSTA's report_net.
 
 The misses stand in signoff/pending as measured misses, as do the loads on
-the CO pins of crow8_fa15_1, 3.09 to 3.68 fF against its max_capacitance of
+the CO pins of crow8_fa15_1, 3.20 to 3.73 fF against its max_capacitance of
 3 fF.
 
 Sign-off

@@ -385,7 +385,7 @@ Findings of the project's own runs
      - The CO of crow8_fa15_1 passes CI, whose fall capacitance is
        7.44 fF with CO unloaded and grows by about 1 fF for each fF on CO, so
        the through run limits CO to 3 fF. One crow8_buf_1 input is 2.94 fF,
-       and in the routed block each CO carries 3.1 to 3.7 fF.
+       and in the routed block each CO carries 3.2 to 3.7 fF.
      - medium
      - None yet. The loads are reported in reports/block.md and stand in
        signoff/pending as a measured miss. A carry buffer with a smaller

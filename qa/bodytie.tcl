@@ -67,6 +67,11 @@ proc bodytie::judge {cell {tap {}}} {
     return $verdicts
 }
 
+proc bodytie::describe {cell verdict} {
+    return [format "bulk %s %s %s: %s" [dict get $cell name] [dict get $verdict device] [dict get $verdict verdict] \
+        [dict get $verdict reason]]
+}
+
 proc bodytie::main {words} {
     variable usage
     try {
@@ -77,8 +82,7 @@ proc bodytie::main {words} {
     }
     set flagged 0
     foreach verdict [bodytie::judge $cell $tap] {
-        puts [format "bulk %s %s %s: %s" [dict get $cell name] [dict get $verdict device] [dict get $verdict verdict] \
-            [dict get $verdict reason]]
+        puts [bodytie::describe $cell $verdict]
         if {[dict get $verdict verdict] ne "tied"} {
             incr flagged
         }

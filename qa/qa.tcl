@@ -62,8 +62,7 @@ proc qa::main {words} {
         incr flagged [expr {[dict get $verdict verdict] eq "flagged"}]
     }
     foreach verdict $bulks {
-        puts [format "bulk %s %s %s: %s" [dict get $cell name] [dict get $verdict device] [dict get $verdict verdict] \
-            [dict get $verdict reason]]
+        puts [bodytie::describe $cell $verdict]
         incr flagged [expr {[dict get $verdict verdict] ne "tied"}]
     }
     if {$csv ne ""} {

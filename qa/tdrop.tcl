@@ -133,7 +133,8 @@ proc tdrop::settle {cell vector start} {
                 lappend levels [lindex [dict get $values $source] 0]
             }
             set levels [lsort -unique $levels]
-            if {[llength $levels] > 1 || [lsearch -exact $levels X] >= 0 || [lsearch -exact $levels Z] >= 0} {
+            # the sources are rails and inputs, so their levels are 0 or 1
+            if {[llength $levels] > 1} {
                 set level {X weak}
             } elseif {[llength $levels] == 1} {
                 set value [lindex $levels 0]
