@@ -1,6 +1,7 @@
 foreach part {setup expression} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow libertyfile.tcl]
 
 namespace eval liberty {
     # the characteriser's own corner table
@@ -57,15 +58,11 @@ proc liberty::arguments {words} {
 }
 
 proc liberty::read_text {path} {
-    if {![file isfile $path]} {
-        refuse "$path: no such file"
+    try {
+        return [libertyfile::read_text $path]
+    } trap {LIBERTYFILE} {message} {
+        refuse $message
     }
-    if {[catch {open $path r} channel]} {
-        refuse "$path: cannot read: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # decimal numbers only; scan keeps 010 from being read as octal

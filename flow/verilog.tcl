@@ -30,153 +30,13 @@ proc verilog::arguments {words} {
     return $options
 }
 
-# liberty tokens as {kind text line}
-proc verilog::tokens {path text} {
-    set tokens {}
-    set index 0
-    set line 1
-    set length [string length $text]
-    while {$index < $length} {
-        if {[regexp -start $index {\A(\s+|\\\n)} $text match]
-            || [regexp -start $index {\A/\*.*?\*/} $text match]} {
-            set kind space
-        } elseif {[string range $text $index $index+1] eq "/*"} {
-            refuse "$path:$line: comment is not closed"
-        } elseif {[regexp -start $index {\A"[^"]*"} $text match]} {
-            set kind string
-        } elseif {[string index $text $index] eq "\""} {
-            refuse "$path:$line: string is not closed"
-        } elseif {[regexp -start $index {\A[(){}:;,]} $text match]} {
-            set kind mark
-        } elseif {[regexp -start $index {\A[^\s(){}:;,"\\]+} $text match]} {
-            set kind word
-        } else {
-            refuse "$path:$line: cannot read '[string index $text $index]'"
-        }
-        if {$kind ne "space"} {
-            lappend tokens [list $kind $match $line]
-        }
-        incr line [regexp -all \n $match]
-        incr index [string length $match]
-    }
-    return $tokens
-}
-
-# statements as {group NAME ARGUMENTS CHILDREN}, {simple NAME VALUE} or {complex NAME ARGUMENTS}
+# the Liberty file's statements, with its reader's refusals in this script's form
 proc verilog::parse_liberty {path} {
-    variable tokens
-    variable position
-    variable source $path
-    set text [liberty::read_text $path]
-    set tokens [tokens $path $text]
-    set position 0
-    set statements {}
-    while {$position < [llength $tokens]} {
-        lappend statements [statement]
+    try {
+        return [libertyfile::parse $path]
+    } trap {LIBERTYFILE} {message} {
+        refuse $message
     }
-    return $statements
-}
-
-proc verilog::token {} {
-    variable tokens
-    variable position
-    return [lindex $tokens $position]
-}
-
-proc verilog::unexpected {} {
-    variable source
-    variable tokens
-    set token [token]
-    if {$token eq ""} {
-        set line [lindex $tokens end 2]
-        refuse "$source:$line: the file ends inside a statement"
-    }
-    lassign $token kind text line
-    refuse "$source:$line: cannot parse the Liberty at '$text'"
-}
-
-proc verilog::expect {text} {
-    variable position
-    if {[lindex [token] 1] ne $text || [lindex [token] 0] ne "mark"} {
-        unexpected
-    }
-    incr position
-}
-
-proc verilog::value {} {
-    variable position
-    lassign [token] kind text
-    if {$kind eq "string"} {
-        incr position
-        return [string range $text 1 end-1]
-    }
-    if {$kind eq "word"} {
-        incr position
-        return $text
-    }
-    unexpected
-}
-
-proc verilog::statement {} {
-    variable position
-    if {[lindex [token] 0] ne "word"} {
-        unexpected
-    }
-    set name [value]
-    lassign [token] kind text
-    if {$kind eq "mark" && $text eq ":"} {
-        incr position
-        set words {}
-        while {[lindex [token] 1] ne ";" && [lindex [token] 0] ne "mark"} {
-            lappend words [value]
-        }
-        expect ";"
-        return [list simple $name [join $words " "]]
-    }
-    expect "("
-    set arguments {}
-    while {[lindex [token] 1] ne ")"} {
-        lappend arguments [value]
-        if {[lindex [token] 1] eq ","} {
-            incr position
-        } elseif {[lindex [token] 1] ne ")"} {
-            unexpected
-        }
-    }
-    expect ")"
-    if {[lindex [token] 1] eq "\{"} {
-        incr position
-        set children {}
-        while {[lindex [token] 1] ne "\}"} {
-            if {[token] eq ""} {
-                unexpected
-            }
-            lappend children [statement]
-        }
-        expect "\}"
-        return [list group $name $arguments $children]
-    }
-    expect ";"
-    return [list complex $name $arguments]
-}
-
-proc verilog::groups {statements name} {
-    set found {}
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "group" && [lindex $statement 1] eq $name} {
-            lappend found $statement
-        }
-    }
-    return $found
-}
-
-proc verilog::attribute {statements name {default ""}} {
-    foreach statement $statements {
-        if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $name} {
-            return [lindex $statement 2]
-        }
-    }
-    return $default
 }
 
 proc verilog::table {path place group} {
@@ -222,17 +82,17 @@ proc verilog::delay {path place rows} {
 
 proc verilog::model {path cell} {
     set statements [parse_liberty $path]
-    set libraries [groups $statements library]
+    set libraries [libertyfile::groups $statements library]
     if {[llength $libraries] != 1 || [llength $statements] != 1} {
         refuse "$path: expected one library group"
     }
     set library [lindex $libraries 0]
     set body [lindex $library 3]
-    if {[attribute $body time_unit] ne "1ns"} {
-        refuse "$path: time_unit is '[attribute $body time_unit]', expected 1ns"
+    if {[libertyfile::attribute $body time_unit] ne "1ns"} {
+        refuse "$path: time_unit is '[libertyfile::attribute $body time_unit]', expected 1ns"
     }
     set found {}
-    foreach group [groups $body cell] {
+    foreach group [libertyfile::groups $body cell] {
         if {[lindex $group 2] eq [list $cell]} {
             lappend found $group
         }
@@ -247,19 +107,19 @@ proc verilog::model {path cell} {
     set outputs {}
     set assigns {}
     set paths {}
-    foreach pin [groups $body pin] {
+    foreach pin [libertyfile::groups $body pin] {
         if {[llength [lindex $pin 2]] != 1} {
             refuse "$path: cell $cell: pin group ([join [lindex $pin 2] {, }]) names more than one pin"
         }
         set name [lindex $pin 2 0]
         set statements [lindex $pin 3]
-        switch -- [attribute $statements direction] {
+        switch -- [libertyfile::attribute $statements direction] {
             input {
                 lappend inputs $name
             }
             output {
                 lappend outputs $name
-                set function [attribute $statements function]
+                set function [libertyfile::attribute $statements function]
                 if {$function eq ""} {
                     refuse "$path: cell $cell: output $name has no function"
                 }
@@ -272,7 +132,7 @@ proc verilog::model {path cell} {
                 lappend paths {*}[timing_paths $path $cell $name $statements]
             }
             default {
-                refuse "$path: cell $cell: pin $name has direction '[attribute $statements direction]', expected input or output"
+                refuse "$path: cell $cell: pin $name has direction '[libertyfile::attribute $statements direction]', expected input or output"
             }
         }
     }
@@ -330,19 +190,19 @@ proc verilog::timing_paths {path cell name statements} {
     set paths {}
     set plain {}
     set conditioned {}
-    foreach timing [groups $statements timing] {
+    foreach timing [libertyfile::groups $statements timing] {
         set body [lindex $timing 3]
-        set related [attribute $body related_pin]
+        set related [libertyfile::attribute $body related_pin]
         set place "cell $cell: arc $related -> $name"
         if {[llength $related] != 1} {
             refuse "$path: cell $cell: pin $name: timing group with related_pin '$related'"
         }
-        set type [attribute $body timing_type combinational]
+        set type [libertyfile::attribute $body timing_type combinational]
         if {$type ne "combinational"} {
             refuse "$path: $place: timing_type $type is not handled"
         }
         set condition ""
-        set when [attribute $body when]
+        set when [libertyfile::attribute $body when]
         if {$when ne ""} {
             append place " when $when"
             try {
@@ -365,7 +225,7 @@ proc verilog::timing_paths {path cell name statements} {
 
         set delays {}
         foreach kind {cell_rise cell_fall} {
-            set tables [groups $body $kind]
+            set tables [libertyfile::groups $body $kind]
             if {[llength $tables] != 1} {
                 refuse "$path: $place has no $kind"
             }
