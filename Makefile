@@ -73,18 +73,19 @@ test:
 	$(TCLSH) tests/all.tcl
 
 # the template deck reads the routed block as it is, so it runs once the block is done
-check: views benches test char-check levels bodytie qa agreement block block-report adders
+check: views benches test char-check levels bodytie qa qa-kit agreement block block-report adders
 	$(MAKE) --no-print-directory template-deck
 	signoff run signoff/crow8.toml
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]
-update-views: $(LEFS) $(LIBS) $(MODELS) build/benches/adders.sp build/qa/qa_verdicts.csv
+update-views: $(LEFS) $(LIBS) $(MODELS) build/benches/adders.sp build/qa/qa_verdicts.csv qa-kit
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/site/crow8_site.lef lef/crow8_site.lef
 	for corner in $(CORNERS); do cp build/lib/crow8_$$corner.lib lib/; done
 	for cell in $(TIMED_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp build/benches/adders.sp benches/adders.sp
 	cp build/qa/qa_verdicts.csv reports/qa_verdicts.csv
+	cp build/qa/qa_kit.md reports/qa_kit.md
 
 clean:
 	rm -rf build

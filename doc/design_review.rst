@@ -7,8 +7,10 @@ part of the plan in *crow8 architecture*. At this point the project builds the
 template, crow8_inv_1, crow8_buf_1, crow8_tie, crow8_tap, crow8_fill_1,
 crow8_fill_2, crow8_fa28_1, crow8_fatg_1 and crow8_fa15_1, their Liberty
 files at both corners, the routed block adders4 with an adder of each of the
-three full adders, the adder bench with reports/adders.md, and the template
-deck with its abutment array. The sign-off
+three full adders, the adder bench with reports/adders.md, the template
+deck with its abutment array, and the netlist checks of the QA kit with
+their agreement run, which read handed netlists in the kit's CDL and plain
+SPICE forms as well as xschem's. The sign-off
 run (``signoff run signoff/crow8.toml``) judges them with every check of a
 cell library. A finding whose covering part does not exist yet is
 marked not built yet, with the part that will cover it.
@@ -323,6 +325,226 @@ a row plan:review:KEY in signoff/pending.
        says so. In the ``make adders`` run of 2026-12-20 at typ_1p20V_25C,
        crow8_fa15_1 draws 22.09 uW with its drivers against 19.66 uW for
        crow8_fa28_1.
+
+Cases from the review of the QA kit work
+----------------------------------------
+
+The cases below come from *Design review of the crow8 plan*, section Review
+of the QA kit work, whose reviewer ran KLayout and ngspice on the built cells
+and block.
+
+.. list-table:: Cases from the review of the QA kit work
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - deck_on_single_cells
+     - The tap-reach rule flags every tapless cell checked alone, and the
+       runner refused a filler with no Activ, so the deck could not pass on
+       every cell, and the faults check stopped on the clean copy.
+     - high
+     - Tap reach is left out of the cell and array modes and said so in the
+       summary line. Missing Activ is refused only in the modes that judge
+       tap reach.
+     - Built: template-deck-cell-1 and template-deck-library-2 in
+       tests/template_deck.test, and the faults nwell_edge_shifted and
+       pin_off_track, which signoff's faults check runs on a clean and a
+       patched copy.
+   * - missing_node
+     - ngspice makes a new node for a name that the extracted netlist lacks
+       and reads it at about 0 V, so a schematic name against an extracted
+       one turns strong-low verdicts into false agreements.
+     - high
+     - One naming rule (x1/n becomes x1_n, without case), and a judged node
+       that the extracted netlist lacks stops the run with exit 2 before any
+       simulation.
+     - Built: agreement-4, agreement-5 and agreement-6 in tests/qa.test.
+   * - merged_bands
+     - In a routed block the NWell and pSD bands of neighbouring rows merge
+       across the shared VDD rail, so per-cell edge rules on the block fail
+       a clean block or miss a shifted edge.
+     - medium
+     - Cells are judged alone. The array and the block are judged for
+       placement and junctions.
+     - Built: the deck's cell, array and block modes, template-deck-array-7,
+       and ``make template-deck`` on the routed block.
+   * - bodytie_by_name
+     - A tapless cell's schematic names its bulk VDD, and LVS gives an
+       untied well the schematic's body net, so the body-tie check passes a
+       PMOS in an NWell island that no tap reaches.
+     - medium
+     - None. The check keeps the form that the plan states, and the island
+       is left to the tap-reach rule and LU.a.
+     - Listed miss: bodytie-miss-1 in tests/bodytie.test and
+       plan:miss:bodytie_island in signoff/pending.
+   * - pin_layer
+     - Magic writes no Metal1 pin shapes (8/2) for point labels, so pins
+       taken from 8/2 are absent in every crow8 GDS.
+     - medium
+     - A pin is the merged Metal1 (8/0) polygon that a Metal1 text (8/25)
+       touches.
+     - Built: template-deck-cell-7b on crow8_buf_1 and template-deck-cell-15.
+
+Cases from the review of the domino and XOR work
+------------------------------------------------
+
+The cases below come from *Design review of the crow8 plan*, section Review
+of the domino and XOR work, whose reviewer used a stand-in 5T XOR and a
+stand-in footed domino gate. None of the parts exists yet, so each case
+stands in signoff/pending as plan:review:KEY.
+
+.. list-table:: Cases from the review of the domino and XOR work
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - nonseq_pairing
+     - With combinational CLK to CO arcs and fall-only non-sequential
+       constraints, OpenSTA compares a chained CI's fall, launched by the CLK
+       fall, with the CLK rise of the same cycle, fails setup on every input
+       of a four-cell chain and lists no carry path.
+     - high
+     - A ``rising_edge`` arc for evaluate, a ``clear`` arc for precharge,
+       ``setup_rising`` and ``hold_falling`` with fall_constraint only, and
+       input delays on the CLK fall.
+     - Not built yet: crow8_dcarry_1 and the domino adder.
+   * - nonseq_unsimulated
+     - signoff's arcs check simulates no race in CLK & maj for
+       ``setup_rising``, and its liberty check passes a constraint off by a
+       factor of 2.
+     - medium
+     - The project's own ngspice run at one table point per corner.
+     - Not built yet: crow8_dcarry_1.
+   * - xor_unsettled
+     - The stand-in XOR's weak low ends the adder bench's vector at 0.42 to
+       0.44 V, so a row judged against 10% of VDD fails at every corner by
+       design.
+     - medium
+     - The XOR row is judged against the highest 0 and lowest 1 of its
+       stated levels at each corner.
+     - Not built yet: crow8_xor2gdi_1.
+
+Cases from the check of the adder results
+-----------------------------------------
+
+The cases below come from *Design review of the crow8 plan*, section Check of
+the adder results, whose reader ran ngspice on the extracted cells and read
+signoff's source. Each stands in signoff/pending as plan:review:KEY until the
+cell is resized and the rows are restated.
+
+.. list-table:: Cases from the check of the adder results
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - fa15_shoulder
+     - crow8_fa15_1 A to CO rising with !B&CI at slow_1p08V_125C takes
+       74.3 ps from an operating point and 257.3 ps after the slowest vector
+       held 2 ns, because CO flattens at 0.52 to 0.55 V across a 0.54 V
+       threshold. The same devices leave S at 0.59 V 2 ns after CI rises.
+       signoff re-simulates from the operating point of the path's first
+       vector with each vector held one step, not from saved end states.
+     - high
+     - MPx and MPp widened until no output has a shoulder within 10% of
+       VDD of the 50% line, and the arcs row restated or removed.
+     - Not built yet. The row crow8:arcs:crow8_fa15_1/* still gives the
+       reason written before this finding.
+   * - carry_cap_share
+     - The carry-path rows say that most of the miss is CI's Liberty
+       capacitance, where an OpenSTA model gives about 60% of the rising
+       miss, and the CO load that CI drives through the gate and the CO
+       slew are left out.
+     - medium
+     - The rows state the measured share and the slew, measured again after
+       the resize.
+     - Not built yet.
+
+Cases from the handed netlists
+------------------------------
+
+The cases below come from *Design review of the crow8 plan*, section Handed
+netlists. The netlist checks were run as a user handed cells would run them,
+on small cells with ngspice truth, on the kit's combinational cells from its
+CDL and plain SPICE, and with malformed inputs. The reader's rules are in the
+QA kit chapter, section Reading a netlist.
+
+.. list-table:: Cases from the handed netlists
+   :header-rows: 1
+   :widths: 14 34 7 30 15
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - port_direction
+     - A PININFO that marks the output Y as an input judges no node and
+       exits 0, one that marks it inout reports Y as driving no gate and
+       exits 0, and an entry for a port that the ``.subckt`` line lacks is
+       accepted.
+     - high
+     - Every port needs exactly one direction and every direction a port.
+       A port that the cell drives but that is marked as an input, a signal
+       port marked inout and a cell with inputs and no output stop the run
+       with exit 2.
+     - Built: ports-1 to ports-11 in tests/qa.test and bodytie-command-6 in
+       tests/bodytie.test.
+   * - name_case
+     - Supplies spelled vdd and vss flag every bulk and the output as
+       floating, and a net spelled a beside the port A is a separate
+       floating node.
+     - high
+     - Names are compared without case and printed with the spelling of
+       their first use.
+     - Built: case-1 to case-3 in tests/qa.test, bodytie-case-1 and
+       bodytie-case-2 in tests/bodytie.test, and template-deck-cell-20 for
+       the deck's reading of the schematic's ports.
+   * - skipped_elements
+     - R and D lines, and every line that is not X or M, were skipped
+       without a word, so an inverter with a series resistor to Y had Y
+       flagged floating and the kit's antenna cell passed with no node.
+     - high
+     - Resistors are wires, capacitors are counted and left out, and any
+       other element or dot command stops the run with its line number.
+     - Built: elements-1 to elements-7 in tests/qa.test, bodytie-read-2,
+       bodytie-read-6 and bodytie-read-7 in tests/bodytie.test. The kit's
+       sg13g2_antennanp, which has no output, is refused for its diodes.
+   * - three_state
+     - The kit's ebufn_2, ebufn_4, ebufn_8, einvn_2, einvn_4 and einvn_8 were
+       flagged with Z floating, although Z is off by design when TE_B = 1.
+     - medium
+     - An output with a three-state condition from the Liberty file or
+       ``--three-state`` is off by design where it floats exactly under that
+       condition.
+     - Built: kit-1 to kit-3 in tests/qa.test on sg13g2_ebufn_2, and all six
+       cells in reports/qa_kit.md.
+   * - plain_spice
+     - The kit's plain SPICE netlist has no PININFO, and every cell exited 2.
+     - medium
+     - ``--liberty FILE`` gives the port directions.
+     - Built: kit-4 and kit-5 in tests/qa.test, and ``make qa-kit``, which
+       reads every combinational cell both ways and compares the verdicts.
+   * - domino_loop
+     - A footed domino gate with a keeper is flagged undecided on its
+       dynamic node and output in every evaluate vector, because each vector
+       starts the keeper loop from undecided.
+     - medium
+     - A precharged node is judged from the precharge phase into each
+       evaluate vector.
+     - Not built yet: it belongs to the dynamic checks with crow8_dcarry_1,
+       and stands in signoff/pending as plan:review:domino_loop.
 
 Findings of the project's own runs
 ----------------------------------

@@ -4,9 +4,10 @@ QA kit
 The QA kit holds the checks that are run on a handed cell or block. It holds
 the template deck in qa/rules/template.drc, with its runner
 qa/rules/template_deck.tcl and the abutment array that qa/rules/abut.py
-builds, the netlist checks qa/tdrop.tcl and qa/bodytie.tcl with qa/qa.tcl
-that runs both, their agreement run against ngspice in qa/agreement.tcl, and
-the node-level bench qa/levels.tcl. The deck reads a GDS file in KLayout and
+builds, the netlist checks qa/tdrop.tcl and qa/bodytie.tcl with their reader
+qa/netlist.tcl and qa/qa.tcl that runs both, their agreement run against
+ngspice in qa/agreement.tcl, the runners qa/cell.tcl for a handed cell and
+qa/kit.tcl for the kit's own cells, and the node-level bench qa/levels.tcl. The deck reads a GDS file in KLayout and
 judges what the crow8 template adds to the kit's own rules: rails, pins on
 tracks, well and implant bands, gate windows, edge clearances, the cell
 boundary, the placement of cells in rows and the reach of taps. The kit's DRC
@@ -411,15 +412,79 @@ patched one with the stated words.
        check reads the schematic netlist
      - ``tclsh qa/qa.tcl --node CO`` with CO flagged
 
+Reading a netlist
+-----------------
+
+The netlist checks read one subcircuit of the netlist that a user is handed:
+an xschem netlist, the kit's CDL, or a plain SPICE netlist such as the kit's
+own. Names of nets, ports, devices and subcircuits are compared without case,
+as SPICE reads them, and each is printed with the spelling of its first use,
+which for a port is the ``.subckt`` line's. The rails are the nets named VDD
+and VSS in any case. A line that starts with ``+`` continues the line before
+it, and an error names the line where the element starts.
+
+Every line inside the subcircuit is accounted for:
+
+.. list-table:: Elements of a netlist
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Element
+     - Taken as
+   * - M or X line of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or
+       sg13_hv_pmos, with drain, gate, source and bulk
+     - a device, judged
+   * - X line of ntap1 or ptap1
+     - a wire that ties a well or the substrate, read by the body-tie check
+   * - R line, or X line of rsil, rhigh or rppd
+     - a wire between its first two nodes; the nets it joins take the name of
+       the port or rail among them
+   * - C line, or X line of cap_cmim or cap_rfcmim
+     - left out of the levels and counted in the summary line
+   * - any other element, such as a diode, a source, or a call of any other
+       subcircuit or model
+     - refused with its line number, because a skipped element can leave a
+       node floating or hide one
+   * - a dot command other than ``.ends``, such as ``.include``
+     - refused with its line number
+   * - ``*.PININFO``
+     - the port directions, below
+   * - any other comment line
+     - passed over
+
+Resistors that join two ports, or a port and a rail, are refused, because
+the nets could not be judged apart. CDL's ``/`` before a subcircuit name and
+inline comments after ``$`` or ``;`` are passed over.
+
+Port directions come from the PININFO comment of xschem and CDL, or from the
+cell's pins in a Liberty file given with ``--liberty FILE``, such as the
+kit's for its plain SPICE netlist. Every port of the ``.subckt`` line needs
+exactly one direction, and every direction a port, because a port misread as
+an input is never judged and the cell would pass silently. The run stops
+with exit 2 and names the port when a PININFO entry names no port, gives a
+port a direction twice, or leaves a port out, when a Liberty pin is not a
+port or a port is not a pin, and when the PININFO and the Liberty file
+disagree. The rails take no direction from a Liberty file, which may list
+them as pg_pin groups or not at all. A signal port marked inout is refused,
+because the check judges a signal port as an input or an output. The run
+also stops when the cell drives a port marked as an input (one conducting
+device joins it to a rail or another input at the other level in some
+vector), and when a cell has inputs and no output.
+
+An output with a three-state condition, the ``three_state`` attribute of its
+Liberty pin or ``--three-state PIN=EXPR`` on the command line, is judged
+against that condition. In the vectors where the condition holds, the output
+must float, and it is then off by design. Anything else there is flagged as
+not off, and elsewhere the output is judged as any other.
+
 Threshold-drop check
 --------------------
 
-qa/tdrop.tcl reads one subcircuit of an xschem netlist, whose PININFO line
-gives the inputs and outputs, and judges every net except VDD, VSS and the
-inputs in every input vector at switch level. A device conducts when its gate
-is at the level that turns it on, and a level that is weak still turns a
-device on. Each net then takes its level from the rails and inputs that
-conducting devices tie it to:
+qa/tdrop.tcl judges every net except the rails and the inputs in every
+input vector at switch level. A device conducts when its gate is at the
+level that turns it on, and a level that is weak still turns a device on.
+Each net then takes its level from the rails and inputs that conducting
+devices tie it to:
 
 .. list-table:: Levels of the threshold-drop check
    :header-rows: 1
@@ -436,12 +501,18 @@ conducting devices tie it to:
        through paths with a PMOS
    * - floating
      - no conducting device ties the net to a rail or an input
+   * - fight
+     - conducting paths tie the net to a high and to a low at once
    * - undecided
-     - the net is tied to both levels, or a device whose gate is undecided
-       could drive a weak net the other way
+     - a device whose gate is undecided could drive the net, or a weak level
+       on it the other way
 
 A strong level holds against a device whose gate is undecided, as a driver
-holds its node against a pass device. The levels are settled again until no
+holds its node against a pass device. A device whose gate is tied to its
+drain or source is a diode. A net that nothing else drives leaks through an
+NMOS diode to within a threshold of a low, or through a PMOS diode to within
+a threshold of a high, and takes that level as weak. The kit's tie cells
+bias their inner node this way. The levels are settled again until no
 net changes, and a cell that has not settled after four rounds for each net
 stops the check with exit 2. A cell that holds state is judged from a stated start rather
 than vector by vector: ``--start NET=0|1`` gives the start, and crow8_tie is
@@ -449,22 +520,26 @@ judged from the power-up state that benches/tie_powerup.sp holds to its
 specification rows, HI high and LO low. Without a start its two nets are
 undecided.
 
-A net is flagged when it is weak, floating or undecided in some vector and
-drives a gate or is an output. A net that is weak but drives no gate, such as
-the inner node of a series stack, is reported and not flagged. The verdict of
-each net names the vectors of each level and the gates that the net drives.
+A net is flagged when it is weak, floating, in a fight or undecided in some
+vector and drives a gate or is an output. A net that is weak but drives no
+gate, such as the inner node of a series stack, is reported and not flagged.
+The verdict of each net names the vectors of each level and the gates that
+the net drives. A three-state output that is strong wherever it is enabled
+and floats wherever it is off gets the verdict three-state and is not
+flagged.
 
 Body-tie check
 --------------
 
 qa/bodytie.tcl requires that each PMOS bulk reaches VDD and each NMOS bulk
-reaches VSS as LVS sees it, with the ntap1 and ptap1 devices taken as wires.
-A bulk on any other net, an inner node, an input or the other rail, is
-flagged with the device and the net, and so is a bulk whose ties reach both
-rails. A cell with no ties of its own is read with the ties of crow8_tap
-(``--tap``), which joins well to VDD and sub! to VSS. For the tapless row
-cells, whose schematics name the bulk VDD or VSS, the check reduces to the
-net's name, because LVS gives an untied well the schematic's body net.
+reaches VSS as LVS sees it, with the ntap1 and ptap1 devices and resistors
+taken as wires. A bulk on any other net, an inner node, an input or the
+other rail, is flagged with the device and the net, and so is a bulk whose
+ties reach both rails. A cell with no ties of its own is read with the ties
+of crow8_tap (``--tap``), which joins well to VDD and sub! to VSS. For the
+tapless row cells, whose schematics name the bulk VDD or VSS, the check
+reduces to the net's name, because LVS gives an untied well the schematic's
+body net.
 
 This is also its limit. A handed cell whose PMOS sits in an NWell island that
 no tap reaches still names the bulk VDD, and bodytie passes it
@@ -475,12 +550,19 @@ Verdicts
 --------
 
 ``tclsh qa/qa.tcl CELL.spice`` runs both checks and prints one verdict a
-node and one a device bulk, with ``--tap``, ``--start`` and ``--csv FILE``
-as above. ``--node NAME`` limits the verdict to one node and leaves the bulks
-out. It exits 0 when nothing is flagged, 1 when anything is, and 2 when the
-netlist cannot be read (a missing file, a subcircuit with no ``.ends``, a
-device line cut short, a device that the kit cannot judge, a missing
-PININFO) or a node that ``--node`` names does not exist.
+node and one a device bulk, with ``--cell NAME`` for a netlist of many
+subcircuits, ``--liberty FILE``, ``--three-state PIN=EXPR``, ``--tap``,
+``--start`` and ``--csv FILE`` as above. ``--node NAME`` limits the verdict
+to one node and leaves the bulks out. The last line counts the nodes, the
+bulks and the flagged ones, and each kind of element::
+
+    qa crow8_inv_1: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors
+
+It exits 0 when nothing is flagged, 1 when anything is, and 2 when the
+netlist cannot be read or accounted for as above (a missing file, a
+subcircuit with no ``.ends``, a device line cut short, an element it cannot
+account for, a port without exactly one direction, a missing or garbled
+Liberty file) or a node that ``--node`` names does not exist.
 
 ``make qa`` writes build/qa/qa_verdicts.csv for every library cell. A cell
 with weak nodes by design, crow8_fa15_1, is flagged there and does not stop
@@ -488,6 +570,47 @@ the build. reports/qa_verdicts.csv is the committed copy, generated by the
 same run, and signoff's [[rebuilt]] holds it equal to the fresh one, so any
 change in a verdict fails the sign-off. ``make bodytie`` runs the body-tie
 check on every library cell and fails when a bulk is flagged.
+
+A handed cell
+-------------
+
+``make qa-cell NETLIST=FILE GDS=FILE LEF=FILE [CELL=NAME] [LIBERTY=FILE]``
+runs every check of the kit on one cell: the netlist checks through qa/qa.tcl
+on its netlist, with the ties of crow8_tap for a tapless cell and the port
+directions of LIBERTY when it is given, and the template deck in cell mode on
+its GDS and LEF. CELL defaults to the GDS file's name. qa/cell.tcl prints
+both listings and one last line::
+
+    qa-cell crow8_inv_1: netlist checks passed, template deck passed: PASS
+
+The verdict is FLAGGED when either check flags something and REFUSED when
+either cannot run, with exit 1 and 2. The kit's DRC and LVS, extraction and
+timing are not run here. They are signoff's checks.
+
+The kit's cells
+---------------
+
+``make qa-kit`` runs qa/kit.tcl, which judges every combinational cell of the
+kit's standard-cell library twice, from its CDL and from its plain SPICE
+netlist, with the port directions and three-state conditions of its typical
+Liberty file. A cell is combinational when its Liberty entry has an output
+pin and no ff, latch or statetable group and is not a clock-gating cell,
+which gives 60 of the library's 84 cells. Both forms must give every node the
+same verdict. A disagreement is listed in the report as a miss and does not
+stop the run, and neither does a flagged kit cell, which is a finding. A
+cell that is missing from either netlist, a missing file or a Liberty file
+with no combinational cell stops it with exit 2. The run takes about 8 s.
+
+The report, reports/qa_kit.md, gives the counts and one row a cell. It is a
+generated file, and signoff's [[rebuilt]] holds it equal to the fresh one in
+build/qa/. In its first run 58 cells passed and the two tie cells,
+sg13g2_tiehi and sg13g2_tielo, were flagged. Each holds one inner node a
+threshold from its rail through a diode-connected device, and that node
+drives the gate of the device that it turns on and its own diode. tdrop
+flags a weak level on any gate, because it does not tell a PMOS gate from an
+NMOS gate, so the two cells are a listed miss (kit-miss-1 in tests/qa.test,
+plan:miss:qa_kit_ties in signoff/pending). The six three-state cells pass with
+Z off by design, and the CDL and SPICE forms agree on every node.
 
 DC agreement
 ------------
@@ -522,6 +645,36 @@ cell with and without the tap's ties, the listed miss above, the agreement
 reader's 10% line just inside and just past on both rails, the floating case,
 a hierarchical and a misnamed node, and missing, garbled or cut-short inputs,
 which fail with exit 2.
+
+The cases of handed netlists cover each malformed port form (a direction
+missing, a direction for a port that the ``.subckt`` line lacks, an output
+marked as an input, a port given a direction twice in two cases, a signal
+port marked inout, a cell with no output), a Liberty file that gives the
+directions, disagrees with the PININFO, has a pin more or lacks the cell,
+and a garbled and a missing Liberty file. A buffer written with lower-case
+rails and ports and a mixed-case inner net gives the verdicts of the
+upper-case one, and so does a tapless cell against the tap's upper-case
+ties. A series resistor on an output and a kit resistor on an input keep
+the output strong, a capacitor and a kit capacitor are counted and change
+nothing, and a diode after a continued line, a call of another subcircuit,
+a voltage source, an ``.include`` and a resistor between two ports stop the
+run with their line. A node held by an NMOS diode alone is weak low, and a
+node that a PMOS and an NMOS drive at once is a fight, flagged on an output.
+The kit's cells are read from ``$PDK_ROOT`` at test time and never copied:
+sg13g2_ebufn_2 from the CDL passes with Z off by design under the Liberty
+file's condition or ``--three-state Z=TE_B``, and is flagged under
+``Z=!TE_B``, sg13g2_a21oi_1, sg13g2_ebufn_2 and sg13g2_mux2_1 from the plain
+SPICE netlist with ``--liberty`` give the verdicts of their CDL, and the
+plain SPICE netlist without it stops the run.
+
+tests/qa_cell.test runs ``make qa-cell``'s runner on crow8_inv_1, which
+passes, on crow8_fa15_1, which is flagged for its weak nodes, and on a
+missing GDS, a garbled netlist and a missing LEF, which are refused, and
+holds the combined verdict to the worse of the two checks in both orders.
+tests/qa_kit.test covers the combinational filter on Liberty cases in both
+orders, a cell missing from one netlist, a disagreement between two forms
+written as a miss, a missing kit folder and Liberty file, and the real kit's
+sg13g2_inv_1 and sg13g2_ebufn_2.
 
 Node levels
 -----------
@@ -587,6 +740,5 @@ transient line, and the waveform and reading time of the deck.
 Checks not built yet
 --------------------
 
-The other checks of the kit are not built yet: tdrop, bodytie, keeper and
-chargeshare, the rest of the template deck, and the abutment array. Each is
-listed in signoff/pending.
+The dynamic checks qa/keeper.tcl and qa/chargeshare.tcl and the droop
+agreement are not built yet. Each is listed in signoff/pending.

@@ -34,7 +34,8 @@ proc agreement::verdict {unloaded down up vdd} {
     return [expr {$up > $limit ? "degraded" : "full"}]
 }
 
-# the ngspice verdict that agrees with each tdrop level
+# the ngspice verdict that agrees with each tdrop level; a fight settles where the strengths of its
+# two paths put it, which tdrop does not model, so it has none
 proc agreement::expected {kind} {
     switch -- $kind {
         strong { return full }
@@ -183,7 +184,7 @@ proc agreement::run {options} {
                 lassign $levels unloaded down up
                 set dc [agreement::verdict $unloaded $down $up $vdd]
                 set level [dict get $verdict states $label]
-                set kind [agreement::kind $level]
+                set kind [tdrop::kind $level]
                 lappend rows [list $name [dict get $verdict node] $label $corner_name $unloaded $down $up $dc $kind \
                     [expr {[agreement::expected $kind] eq $dc}]]
             }
@@ -204,17 +205,6 @@ proc agreement::run {options} {
         incr agreed [lindex $row end]
     }
     puts "agreement $name $corner_name: $agreed of [llength $rows] node levels agree"
-}
-
-# tdrop's word for a level {value strength}
-proc agreement::kind {level} {
-    lassign $level value strength
-    switch -- $value {
-        0 { return [expr {$strength eq "strong" ? "strong" : "weak low"}] }
-        1 { return [expr {$strength eq "strong" ? "strong" : "weak high"}] }
-        Z { return floating }
-    }
-    return undecided
 }
 
 proc agreement::read_text {path} {

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval bodytie {
     variable usage "usage: tclsh qa/bodytie.tcl ?--tap TAP.spice? ?--cell NAME? CELL.spice"
-    variable rails {pmos VDD nmos VSS}
+    variable rails {pmos 1 nmos 0}
 }
 
 proc bodytie::refuse {message} {
@@ -17,10 +17,11 @@ proc bodytie::read {path name} {
     }
 }
 
-# nets joined by the ties, as groups that each net names
+# nets joined by the ties, as groups that each net names; names compare without case
 proc bodytie::groups {wires} {
     set group {}
     foreach wire $wires {
+        set wire [string tolower $wire]
         lassign $wire first second
         foreach net $wire {
             if {![dict exists $group $net]} {
@@ -45,16 +46,22 @@ proc bodytie::judge {cell {tap {}}} {
         set through " through [dict get $tap name]"
     }
     set group [bodytie::groups $wires]
+    set spelled {1 VDD 0 VSS}
+    dict for {net level} [netlist::supplies $cell] {
+        dict set spelled $level $net
+    }
     set verdicts {}
     foreach device [dict get $cell devices] {
         set bulk [dict get $device bulk]
-        set reached [expr {[dict exists $group $bulk] ? [dict get $group $bulk] : [list $bulk]}]
-        set own [dict get $rails [dict get $device type]]
-        set other [expr {$own eq "VDD" ? "VSS" : "VDD"}]
-        if {$own in $reached && $other ni $reached} {
+        set key [string tolower $bulk]
+        set reached [expr {[dict exists $group $key] ? [dict get $group $key] : [list $key]}]
+        set level [dict get $rails [dict get $device type]]
+        set own [dict get $spelled $level]
+        set other [dict get $spelled [expr {!$level}]]
+        if {[string tolower $own] in $reached && [string tolower $other] ni $reached} {
             set verdict tied
-            set reason "bulk on $bulk, which reaches $own[expr {$bulk eq $own ? "" : $through}]"
-        } elseif {$own in $reached} {
+            set reason "bulk on $bulk, which reaches $own[expr {$key eq [string tolower $own] ? "" : $through}]"
+        } elseif {[string tolower $own] in $reached} {
             set verdict flagged
             set reason "bulk on $bulk, which reaches both $own and $other"
         } else {

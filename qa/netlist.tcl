@@ -1,40 +1,93 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow libertyfile.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char expression.tcl]
+
 namespace eval netlist {
     variable ties {ntap1 ptap1}
+    variable resistors {rsil rhigh rppd}
+    variable capacitors {cap_cmim cap_rfcmim}
+    variable rails {vdd vss}
+    variable kinds {
+        b "a behavioural source" d "a diode" e "a controlled source" f "a controlled source"
+        g "a controlled source" h "a controlled source" i "a current source" j "a JFET" k "a coupling"
+        l "an inductor" q "a bipolar transistor" s "a switch" t "a line" v "a voltage source" w "a switch"
+    }
+    # parsed Liberty files by path, so that a run over many cells reads each file once
+    variable libraries {}
 }
 
 proc netlist::refuse {message} {
     return -code error -errorcode {NETLIST} $message
 }
 
-# one subcircuit of a SPICE netlist: its ports with their directions from xschem's PININFO, its MOS
-# devices, and the well and substrate ties, which LVS takes as wires
-proc netlist::read {path name} {
-    variable ties
+proc netlist::is_rail {net} {
+    variable rails
+    return [expr {[string tolower $net] in $rails}]
+}
+
+# the lines of a netlist as {number text}, a continuation joined to the line it continues
+proc netlist::lines {path} {
     if {![file readable $path]} {
         refuse "cannot read $path"
     }
     set handle [open $path]
     set text [::read $handle]
     close $handle
-    regsub -all {\n\+} $text { } text
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# the words of an element line up to its first parameter or inline comment
+proc netlist::nodes {words} {
+    set nodes {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0 || [string index $word 0] in {$ ;}} {
+            break
+        }
+        if {$word ne "/"} {
+            lappend nodes $word
+        }
+    }
+    return $nodes
+}
+
+# one subcircuit of a SPICE or CDL netlist: its ports with their directions from a PININFO, its MOS
+# devices, the well and substrate ties, which LVS takes as wires, and a count of every element.
+# Names compare without case, as SPICE reads them, and keep the spelling of their first use.
+# Resistors are wires: the nets they join take one name, that of the port or rail among them.
+proc netlist::read {path name} {
+    variable ties
+    variable resistors
+    variable capacitors
+    variable kinds
     set found ""
     set inside 0
     set ended 0
     set ports {}
-    set directions {}
+    set spelling {}
+    set entries {}
     set devices {}
     set wires {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
+    set joins {}
+    set census [dict create mos 0 ties 0 resistors 0 capacitors 0]
+    foreach entry [netlist::lines $path] {
+        lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$inside && $head eq "*.pininfo"} {
-            foreach entry [lrange $words 1 end] {
-                if {![regexp {^([^:]+):([IOB])$} $entry -> port direction]} {
-                    refuse "$path line $number: garbled PININFO entry '$entry'"
+            foreach word [lrange $words 1 end] {
+                if {![regexp {^([^:]+):([IOBiob])$} $word -> port direction]} {
+                    refuse "$path line $number: garbled PININFO entry '$word'"
                 }
-                dict set directions $port [dict get {I input O output B inout} $direction]
+                lappend entries [list $port [dict get {i input o output b inout} [string tolower $direction]] $number]
             }
             continue
         }
@@ -48,10 +101,16 @@ proc netlist::read {path name} {
             if {[llength $words] < 2} {
                 refuse "$path line $number: a subcircuit with no name"
             }
-            if {$found eq "" && ($name eq "" || [lindex $words 1] eq $name)} {
+            if {$found eq "" && ($name eq "" || [string equal -nocase [lindex $words 1] $name])} {
                 set found [lindex $words 1]
-                set ports [lrange $words 2 end]
                 set inside 1
+                foreach port [netlist::nodes [lrange $words 1 end]] {
+                    if {[dict exists $spelling [string tolower $port]]} {
+                        refuse "$path line $number: port $port of $found is given twice"
+                    }
+                    dict set spelling [string tolower $port] $port
+                    lappend ports $port
+                }
             }
             continue
         }
@@ -62,33 +121,65 @@ proc netlist::read {path name} {
             set inside 0
             continue
         }
-        if {!$inside || [string index $head 0] ni {x m}} {
+        if {!$inside} {
             continue
         }
-        set nodes {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend nodes $word
+        if {[string index $head 0] eq "."} {
+            refuse "$path line $number: [lindex $words 0] inside the subcircuit $found, which the QA kit does not read"
         }
-        set model [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
+
+        set nodes {}
+        foreach node [netlist::nodes $words] {
+            set key [string tolower $node]
+            if {![dict exists $spelling $key]} {
+                dict set spelling $key $node
+            }
+            lappend nodes [dict get $spelling $key]
+        }
+        set element [lindex $words 0]
+        set letter [string index $head 0]
+        set model ""
+        if {$letter in {m x}} {
+            set model [string tolower [lindex $nodes end]]
+            set nodes [lrange $nodes 0 end-1]
+        }
         if {[regexp {^sg13_(lv|hv)_(n|p)mos$} $model -> - type]} {
             if {[llength $nodes] != 4} {
-                refuse "$path line $number: $model [lindex $words 0] has [llength $nodes] nodes, not drain, gate, source and bulk"
+                refuse "$path line $number: $model $element has [llength $nodes] nodes, not drain, gate, source and bulk"
             }
             lassign $nodes drain gate source bulk
-            lappend devices [dict create name [lindex $words 0] type ${type}mos drain $drain gate $gate source $source bulk $bulk]
+            lappend devices [dict create name $element type ${type}mos drain $drain gate $gate source $source bulk $bulk]
+            dict incr census mos
+        } elseif {$letter eq "m"} {
+            if {$model eq ""} {
+                refuse "$path line $number: garbled device '[string trim $line]'"
+            }
+            refuse "$path line $number: $element is a $model, which is not a MOS model of the kit"
         } elseif {$model in $ties} {
             if {[llength $nodes] != 2} {
-                refuse "$path line $number: $model [lindex $words 0] has [llength $nodes] nodes, not two"
+                refuse "$path line $number: $model $element has [llength $nodes] nodes, not two"
             }
             lappend wires $nodes
-        } elseif {$head eq "m" || $model eq ""} {
-            refuse "$path line $number: garbled device '[string trim $line]'"
+            dict incr census ties
+        } elseif {$model in $resistors || $letter eq "r"} {
+            if {[llength $nodes] < 2} {
+                refuse "$path line $number: resistor $element has [llength $nodes] nodes, not two"
+            }
+            lappend joins [list {*}[lrange $nodes 0 1] $element $number]
+            dict incr census resistors
+        } elseif {$model in $capacitors || $letter eq "c"} {
+            if {[llength $nodes] < 2} {
+                refuse "$path line $number: capacitor $element has [llength $nodes] nodes, not two"
+            }
+            dict incr census capacitors
+        } elseif {$letter eq "x"} {
+            if {$model eq ""} {
+                refuse "$path line $number: garbled call '[string trim $line]'"
+            }
+            refuse "$path line $number: $element calls $model, which the QA kit cannot account for"
         } else {
-            refuse "$path line $number: [lindex $words 0] is a $model, which the QA kit cannot judge"
+            set kind [expr {[dict exists $kinds $letter] ? [dict get $kinds $letter] : "an element of unknown kind"}]
+            refuse "$path line $number: $element is $kind, which the QA kit cannot account for"
         }
     }
     if {$found eq ""} {
@@ -97,7 +188,206 @@ proc netlist::read {path name} {
     if {!$ended} {
         refuse "$path: the subcircuit $found has no .ends"
     }
-    return [dict create name $found ports $ports directions $directions devices $devices wires $wires]
+
+    set directions {}
+    foreach entry $entries {
+        lassign $entry port direction number
+        set key [string tolower $port]
+        if {![dict exists $spelling $key] || [dict get $spelling $key] ni $ports} {
+            refuse "$path line $number: the PININFO gives a direction to $port, which is not a port of $found"
+        }
+        set port [dict get $spelling $key]
+        if {[dict exists $directions $port]} {
+            refuse "$path line $number: the PININFO gives port $port of $found a direction twice"
+        }
+        dict set directions $port $direction
+    }
+    if {[llength $entries] > 0} {
+        foreach port $ports {
+            if {![dict exists $directions $port]} {
+                refuse "$path: port $port of $found has no direction in its PININFO"
+            }
+        }
+    }
+
+    set names [netlist::joined $path $found $ports $joins]
+    set renamed {}
+    foreach device $devices {
+        foreach terminal {drain gate source bulk} {
+            set net [dict get $device $terminal]
+            if {[dict exists $names $net]} {
+                dict set device $terminal [dict get $names $net]
+            }
+        }
+        lappend renamed $device
+    }
+    set wires [lmap wire $wires {lmap net $wire {expr {[dict exists $names $net] ? [dict get $names $net] : $net}}}]
+    return [dict create name $found path $path ports $ports directions $directions devices $renamed wires $wires \
+        census $census three_state {}]
+}
+
+# the one name of each net that resistors join to others: the port or rail among them, else the
+# first of them. Resistors that join two ports or rails leave nets that the QA kit cannot judge apart.
+proc netlist::joined {path cell ports joins} {
+    set group {}
+    foreach join $joins {
+        set members {}
+        foreach net [lrange $join 0 1] {
+            foreach member [expr {[dict exists $group $net] ? [dict get $group $net] : [list $net]}] {
+                if {$member ni $members} {
+                    lappend members $member
+                }
+            }
+        }
+        foreach net $members {
+            dict set group $net $members
+        }
+    }
+    set names {}
+    dict for {net members} $group {
+        set fixed {}
+        foreach member $members {
+            if {[netlist::is_rail $member] || $member in $ports} {
+                lappend fixed $member
+            }
+        }
+        if {[llength $fixed] > 1} {
+            refuse "$path: resistors of $cell join [join $fixed { and }], which the QA kit cannot judge apart"
+        }
+        dict set names $net [expr {[llength $fixed] == 1 ? [lindex $fixed 0] : [lindex $members 0]}]
+    }
+    return $names
+}
+
+# the summary of a cell's elements, each kind counted
+proc netlist::census {cell} {
+    set counts [dict get $cell census]
+    set parts {}
+    foreach {key one many} {mos MOS MOS ties tie ties resistors resistor resistors capacitors capacitor capacitors} {
+        set count [dict get $counts $key]
+        lappend parts "$count [expr {$count == 1 ? $one : $many}]"
+    }
+    return [join $parts {, }]
+}
+
+# the rails of a cell as the netlist spells them, with their levels
+proc netlist::supplies {cell} {
+    set supplies {}
+    set nets [dict get $cell ports]
+    foreach device [dict get $cell devices] {
+        foreach terminal {drain gate source} {
+            lappend nets [dict get $device $terminal]
+        }
+    }
+    foreach net $nets {
+        switch -- [string tolower $net] {
+            vdd { dict set supplies $net 1 }
+            vss { dict set supplies $net 0 }
+        }
+    }
+    return $supplies
+}
+
+# a name given on the command line as the netlist spells it, or empty
+proc netlist::spelled {cell name} {
+    set nets [dict get $cell ports]
+    foreach device [dict get $cell devices] {
+        foreach terminal {drain gate source} {
+            lappend nets [dict get $device $terminal]
+        }
+    }
+    set index [lsearch -exact -nocase $nets $name]
+    return [expr {$index < 0 ? "" : [lindex $nets $index]}]
+}
+
+# the pins of one cell of a Liberty file as {PIN {direction D three_state EXPR}}
+proc netlist::liberty_pins {path name} {
+    variable libraries
+    if {![dict exists $libraries $path]} {
+        try {
+            dict set libraries $path [libertyfile::parse $path]
+        } trap {LIBERTYFILE} {message} {
+            refuse $message
+        }
+    }
+    set statements [dict get $libraries $path]
+    set cells {}
+    foreach library [libertyfile::groups $statements library] {
+        foreach group [libertyfile::groups [lindex $library 3] cell] {
+            if {[string equal -nocase [lindex $group 2 0] $name]} {
+                lappend cells $group
+            }
+        }
+    }
+    if {[llength $cells] != 1} {
+        refuse "$path has [expr {[llength $cells] == 0 ? "no" : [llength $cells]}] cell $name"
+    }
+    set pins {}
+    foreach pin [libertyfile::groups [lindex $cells 0 3] pin] {
+        set body [lindex $pin 3]
+        set direction [libertyfile::attribute $body direction]
+        if {$direction ni {input output inout}} {
+            refuse "$path: pin [lindex $pin 2] of $name has direction '$direction', not input, output or inout"
+        }
+        foreach pin_name [lindex $pin 2] {
+            dict set pins $pin_name [dict create direction $direction three_state [libertyfile::attribute $body three_state]]
+        }
+    }
+    return $pins
+}
+
+# the port directions and three-state conditions of a cell from its Liberty entry; the rails take
+# theirs from the netlist, because a Liberty file may list them as pg_pin groups or not at all
+proc netlist::apply_liberty {cell path} {
+    set pins [netlist::liberty_pins $path [dict get $cell name]]
+    set name [dict get $cell name]
+    set given [dict get $cell directions]
+    set directions {}
+    set three_state [dict get $cell three_state]
+    foreach port [dict get $cell ports] {
+        set index [lsearch -exact -nocase [dict keys $pins] $port]
+        if {$index < 0} {
+            if {[netlist::is_rail $port]} {
+                dict set directions $port [expr {[dict exists $given $port] ? [dict get $given $port] : "inout"}]
+                continue
+            }
+            refuse "port $port of $name is not a pin of $name in $path"
+        }
+        set pin [dict get $pins [lindex [dict keys $pins] $index]]
+        set direction [dict get $pin direction]
+        if {[dict exists $given $port] && [dict get $given $port] ne $direction} {
+            refuse "port $port of $name is an [dict get $given $port] in its PININFO and an $direction in $path"
+        }
+        dict set directions $port $direction
+        if {[dict get $pin three_state] ne ""} {
+            dict set three_state $port [dict get $pin three_state]
+        }
+    }
+    foreach pin [dict keys $pins] {
+        if {[lsearch -exact -nocase [dict get $cell ports] $pin] < 0} {
+            refuse "pin $pin of $name in $path is not a port of its netlist"
+        }
+    }
+    dict set cell directions $directions
+    dict set cell three_state $three_state
+    return $cell
+}
+
+# three-state conditions from the command line, PIN=EXPR each
+proc netlist::apply_three_state {cell words} {
+    set three_state [dict get $cell three_state]
+    foreach word $words {
+        if {![regexp {^([^=]+)=(.+)$} $word -> pin condition]} {
+            refuse "--three-state takes PIN=EXPR, not '$word'"
+        }
+        set index [lsearch -exact -nocase [dict get $cell ports] $pin]
+        if {$index < 0} {
+            refuse "--three-state names $pin, which is not a port of [dict get $cell name]"
+        }
+        dict set three_state [lindex [dict get $cell ports] $index] $condition
+    }
+    dict set cell three_state $three_state
+    return $cell
 }
 
 # a command line of the QA kit: the options that take a value, each kept as a list because some
@@ -140,9 +430,18 @@ proc netlist::arguments {words valued usage} {
     return $options
 }
 
-# the cell that a command line names, and the tap whose ties a tapless cell takes, if one is given
+# the cell that a command line names, with the directions that --liberty and --three-state give,
+# and the tap whose ties a tapless cell takes, if one is given
 proc netlist::cell_and_tap {options} {
     set cell [netlist::read [dict get $options netlist] [lindex [dict get $options cell] 0]]
+    if {[dict exists $options liberty]} {
+        foreach path [dict get $options liberty] {
+            set cell [netlist::apply_liberty $cell $path]
+        }
+    }
+    if {[dict exists $options three-state]} {
+        set cell [netlist::apply_three_state $cell [dict get $options three-state]]
+    }
     set tap {}
     set tap_path [lindex [dict get $options tap] 0]
     if {$tap_path ne ""} {
@@ -150,4 +449,3 @@ proc netlist::cell_and_tap {options} {
     }
     return [list $cell $tap]
 }
-

@@ -4,7 +4,7 @@ BLOCK_GDS ?= build/block/6_final.gds
 # empty lets the deck take the only top cell of the block
 BLOCK_TOP ?=
 
-.PHONY: template-deck template-deck-block levels bodytie qa agreement
+.PHONY: template-deck template-deck-block levels bodytie qa agreement qa-cell
 
 # node levels under the test current of DR3, for the cells whose pass devices could leave a node weak
 LEVEL_CELLS := crow8_fatg_1 crow8_fa15_1
@@ -96,6 +96,21 @@ build/qa/qa_verdicts.csv: $(CELLS:%=build/qa/verdicts/%.csv)
 
 qa: build/qa/qa_verdicts.csv
 
+# a handed cell through the netlist checks and the template deck:
+# make qa-cell NETLIST=FILE GDS=FILE LEF=FILE [CELL=NAME] [LIBERTY=FILE]
+# GDS already names every library layout, so only a GDS from the command line counts as handed
+HANDED_GDS = $(if $(filter command line,$(origin GDS)),$(GDS))
+HANDED_CELL = $(if $(CELL),$(CELL),$(basename $(notdir $(HANDED_GDS))))
+
+qa-cell: build/netlist/$(TAP_CELL).spice
+	@missing="$(strip $(if $(NETLIST),,NETLIST) $(if $(HANDED_GDS),,GDS) $(if $(LEF),,LEF))"; \
+	if [ -n "$$missing" ]; then \
+		echo "qa-cell needs NETLIST, GDS and LEF (missing: $$missing), as in make qa-cell NETLIST=FILE GDS=FILE LEF=FILE [CELL=NAME] [LIBERTY=FILE]" >&2; \
+		exit 1; \
+	fi
+	@KLAYOUT=$(KLAYOUT) $(TCLSH) qa/cell.tcl --netlist "$(NETLIST)" --gds "$(HANDED_GDS)" --lef "$(LEF)" --cell "$(HANDED_CELL)" \
+		$(if $(LIBERTY),--liberty "$(LIBERTY)") --tap build/netlist/$(TAP_CELL).spice --report "build/qa/cell/$(HANDED_CELL).lyrdb"
+
 # tdrop's verdict of every node in every vector against ngspice under the test current, at both
 # corners, on the netlist that signoff extracted; reports/qa.md is written from the results
 define agreement_rule
@@ -111,3 +126,13 @@ agreement: $(foreach cell,$(CELLS),$(CORNERS:%=build/qa/agreement/$(cell)_%.txt)
 # tests/template_deck.test places the built cells in rows
 test: gds
 
+# every combinational cell of the IHP library from its CDL and from its plain SPICE; a flagged PDK
+# cell is a finding of the report, and only a run that cannot finish stops make
+.PHONY: qa-kit
+qa-kit:
+	@mkdir -p build/qa
+	@$(TCLSH) qa/kit.tcl --kit $(KIT)/libs.ref/sg13g2_stdcell --liberty $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+		--out build/qa/qa_kit.md > build/qa/qa_kit.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ]; then cat build/qa/qa_kit.log >&2; exit 1; fi; \
+	tail -n 1 build/qa/qa_kit.log

@@ -3,7 +3,7 @@ source [file join $directory tdrop.tcl]
 source [file join $directory bodytie.tcl]
 
 namespace eval qa {
-    variable usage "usage: tclsh qa/qa.tcl ?--cell NAME? ?--node NAME? ?--tap TAP.spice? ?--start NET=0|1 ...? ?--csv FILE? CELL.spice"
+    variable usage "usage: tclsh qa/qa.tcl ?--cell NAME? ?--node NAME? ?--liberty FILE? ?--three-state PIN=EXPR ...? ?--tap TAP.spice? ?--start NET=0|1 ...? ?--csv FILE? CELL.spice"
 }
 
 proc qa::refuse {message} {
@@ -17,6 +17,9 @@ proc qa::rows {cell nodes bulks} {
         set found {}
         foreach entry [dict get $verdict levels] {
             lappend found "[lindex $entry 1] in [lindex $entry 0]"
+        }
+        foreach label [dict get $verdict off] {
+            lappend found "off by design in $label"
         }
         set gates [join [dict get $verdict gates] { }]
         lappend rows [list [dict get $cell name] node [dict get $verdict node] [dict get $verdict verdict] \
@@ -39,7 +42,7 @@ proc qa::csv_field {text} {
 proc qa::main {words} {
     variable usage
     try {
-        set options [netlist::arguments $words {cell node tap start csv} $usage]
+        set options [netlist::arguments $words {cell node liberty three-state tap start csv} $usage]
         lassign [netlist::cell_and_tap $options] cell tap
     } trap {NETLIST} {message} {
         refuse $message
@@ -50,7 +53,7 @@ proc qa::main {words} {
     set nodes [tdrop::judge $cell [tdrop::start_levels $starts]]
     set bulks [bodytie::judge $cell $tap]
     if {$only ne ""} {
-        set nodes [lmap verdict $nodes {expr {[dict get $verdict node] eq $only ? $verdict : [continue]}}]
+        set nodes [lmap verdict $nodes {expr {[string equal -nocase [dict get $verdict node] $only] ? $verdict : [continue]}}]
         if {[llength $nodes] == 0} {
             refuse "[dict get $cell name] has no judged node $only"
         }
@@ -73,7 +76,8 @@ proc qa::main {words} {
         close $handle
         file rename -force $csv.part $csv
     }
-    puts [format "qa %s: %d nodes, %d bulks, %d flagged" [dict get $cell name] [llength $nodes] [llength $bulks] $flagged]
+    puts [format "qa %s: %d nodes, %d bulks, %d flagged; %s" [dict get $cell name] [llength $nodes] [llength $bulks] \
+        $flagged [netlist::census $cell]]
     return [expr {$flagged > 0}]
 }
 

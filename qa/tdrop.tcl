@@ -1,8 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval tdrop {
-    variable usage "usage: tclsh qa/tdrop.tcl ?--cell NAME? ?--node NAME? ?--start NET=0|1 ...? CELL.spice"
-    variable supplies {VDD 1 VSS 0}
+    variable usage "usage: tclsh qa/tdrop.tcl ?--cell NAME? ?--node NAME? ?--liberty FILE? ?--three-state PIN=EXPR ...? ?--start NET=0|1 ...? CELL.spice"
 }
 
 proc tdrop::refuse {message} {
@@ -90,11 +89,13 @@ proc tdrop::nmos_on {type state} {
 }
 
 # the level of every free node in one vector, as {value strength}: value 0, 1, Z (no device drives
-# the node) or X (driven both ways, or undecided), strength strong or weak. A high passed only
-# through NMOS or a low passed only through PMOS is weak; a path of the right polarity from a rail
-# or an input makes it strong.
+# the node) or X, strength strong, weak or fight. A high passed only through NMOS or a low passed
+# only through PMOS is weak; a path of the right polarity from a rail or an input makes it strong.
+# X is a fight where conducting paths bring both levels, and undecided (weak) otherwise. A device
+# whose gate is tied to its drain or source is a diode: a node that nothing else drives leaks
+# through an NMOS diode to a low, or a PMOS diode to a high, one threshold short of it, so weak.
 proc tdrop::settle {cell vector start} {
-    variable supplies
+    set supplies [netlist::supplies $cell]
     set values {}
     set free {}
     dict for {net level} $supplies {
@@ -118,12 +119,22 @@ proc tdrop::settle {cell vector start} {
     set limit [expr {4 * ([dict size $free] + 2)}]
     for {set round 0} {$round < $limit} {incr round} {
         set channels {}
+        set plain {}
+        set diodes {}
         foreach device [dict get $cell devices] {
             set state [tdrop::conducts $device $values]
             set drain [dict get $device drain]
             set source [dict get $device source]
-            dict lappend channels $drain [list $source [dict get $device type] $state]
-            dict lappend channels $source [list $drain [dict get $device type] $state]
+            set gate [dict get $device gate]
+            set type [dict get $device type]
+            dict lappend channels $drain [list $source $type $state]
+            dict lappend channels $source [list $drain $type $state]
+            if {$gate in [list $drain $source] && $drain ne $source} {
+                dict lappend diodes $gate [list [expr {$gate eq $drain ? $source : $drain}] $type]
+                continue
+            }
+            dict lappend plain $drain [list $source $type $state]
+            dict lappend plain $source [list $drain $type $state]
         }
         set next $values
         foreach net [dict keys $free] {
@@ -135,7 +146,7 @@ proc tdrop::settle {cell vector start} {
             set levels [lsort -unique $levels]
             # the sources are rails and inputs, so their levels are 0 or 1
             if {[llength $levels] > 1} {
-                set level {X weak}
+                set level {X fight}
             } elseif {[llength $levels] == 1} {
                 set value [lindex $levels 0]
                 set filter [expr {$value ? "tdrop::pmos_on" : "tdrop::nmos_on"}]
@@ -155,8 +166,10 @@ proc tdrop::settle {cell vector start} {
                         }
                     }
                 }
-            } elseif {[llength [tdrop::reach $net $free $channels tdrop::maybe_on]] > 0} {
+            } elseif {[llength [tdrop::reach $net $free $plain tdrop::maybe_on]] > 0} {
                 set level {X weak}
+            } elseif {[dict exists $diodes $net] && [tdrop::diode_level [dict get $diodes $net] $values] ne ""} {
+                set level [tdrop::diode_level [dict get $diodes $net] $values]
             } elseif {[dict exists $start $net]} {
                 set level [dict get $values $net]
             } else {
@@ -172,25 +185,142 @@ proc tdrop::settle {cell vector start} {
     refuse "[dict get $cell name] does not settle in [tdrop::label $vector] within $limit rounds"
 }
 
-# the verdict of every judged node: each vector in which it is weak, floating or undecided, and the
-# gates it drives; flagged when such a node drives a gate or is an output
-proc tdrop::judge {cell {start {}}} {
-    variable supplies
+# the weak level that a node's diodes leave it at, or empty: an NMOS diode to a low, a PMOS diode
+# to a high
+proc tdrop::diode_level {diodes values} {
+    set levels {}
+    foreach diode $diodes {
+        lassign $diode other type
+        set value [lindex [dict get $values $other] 0]
+        if {($type eq "nmos" && $value eq "0") || ($type eq "pmos" && $value eq "1")} {
+            lappend levels $value
+        }
+    }
+    set levels [lsort -unique $levels]
+    switch -- [llength $levels] {
+        0 { return "" }
+        1 { return [list [lindex $levels 0] weak] }
+    }
+    return {X fight}
+}
+
+# the word for a level {value strength}
+proc tdrop::kind {level} {
+    lassign $level value strength
+    switch -- $value {
+        0 { return [expr {$strength eq "strong" ? "strong" : "weak low"}] }
+        1 { return [expr {$strength eq "strong" ? "strong" : "weak high"}] }
+        Z { return floating }
+    }
+    return [expr {$strength eq "fight" ? "fight" : "undecided"}]
+}
+
+# inputs and outputs in port order; a port without a direction, or a signal port marked inout,
+# stops the run, because a port that is not judged as what it is would pass silently
+proc tdrop::ports {cell} {
     set directions [dict get $cell directions]
-    set ports [dict get $cell ports]
+    set name [dict get $cell name]
     if {[dict size $directions] == 0} {
-        refuse "[dict get $cell name] has no PININFO, so its inputs are unknown"
+        refuse "$name has no port directions: give its PININFO or its Liberty file with --liberty"
     }
     set inputs {}
     set outputs {}
-    foreach port $ports {
+    foreach port [dict get $cell ports] {
         if {![dict exists $directions $port]} {
-            refuse "port $port of [dict get $cell name] has no direction in its PININFO"
+            refuse "port $port of $name has no direction"
+        }
+        if {[netlist::is_rail $port]} {
+            continue
         }
         switch -- [dict get $directions $port] {
             input { lappend inputs $port }
             output { lappend outputs $port }
+            default {
+                refuse "port $port of $name is marked [dict get $directions $port], and the QA kit judges a signal port as an input or an output"
+            }
         }
+    }
+    return [list $inputs $outputs]
+}
+
+# the three-state condition of each output as an expression tree over the inputs
+proc tdrop::conditions {cell inputs outputs} {
+    set conditions {}
+    dict for {pin text} [dict get $cell three_state] {
+        if {$pin ni $outputs} {
+            refuse "[dict get $cell name] has a three-state condition on $pin, which is not an output"
+        }
+        try {
+            set tree [expression::parse $text]
+        } trap {EXPRESSION} {message} {
+            refuse "three-state condition of $pin: $message"
+        }
+        set tree [tdrop::rename_pins $tree $inputs $text]
+        dict set conditions $pin $tree
+    }
+    return $conditions
+}
+
+# an expression tree with its pin names spelled as the inputs are
+proc tdrop::rename_pins {tree inputs text} {
+    lassign $tree operator first
+    switch -- $operator {
+        pin {
+            set index [lsearch -exact -nocase $inputs $first]
+            if {$index < 0} {
+                refuse "the three-state condition '$text' uses $first, which is not an input"
+            }
+            return [list pin [lindex $inputs $index]]
+        }
+        constant {
+            return $tree
+        }
+    }
+    return [list $operator {*}[lmap operand [lrange $tree 1 end] {tdrop::rename_pins $operand $inputs $text}]]
+}
+
+# an input that one conducting device joins to a rail or another input at the other level is
+# driven by the cell, so it is an output or the netlist is wrong
+proc tdrop::check_inputs {cell vector values inputs} {
+    set supplies [netlist::supplies $cell]
+    foreach device [dict get $cell devices] {
+        if {[tdrop::conducts $device $values] ne "on"} {
+            continue
+        }
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        foreach {port other} [list $drain $source $source $drain] {
+            if {$port ni $inputs || !([dict exists $supplies $other] || $other in $inputs)} {
+                continue
+            }
+            set level [lindex [dict get $values $other] 0]
+            if {[lindex [dict get $values $port] 0] ne $level} {
+                refuse "port $port of [dict get $cell name] is marked as an input, but in [tdrop::label $vector] [dict get $device name] joins it to $other at $level, so the cell drives it"
+            }
+        }
+    }
+}
+
+# the verdict of every judged node: each vector in which it is weak, floating, in a fight or
+# undecided, and the gates it drives; flagged when such a node drives a gate or is an output. An
+# output with a three-state condition is off by design where it floats under that condition, and
+# anything else there is flagged.
+proc tdrop::judge {cell {start {}}} {
+    set supplies [netlist::supplies $cell]
+    set name [dict get $cell name]
+    lassign [tdrop::ports $cell] inputs outputs
+    set conditions [tdrop::conditions $cell $inputs $outputs]
+    set levels {}
+    dict for {net level} $start {
+        set spelled [netlist::spelled $cell $net]
+        if {$spelled eq ""} {
+            refuse "--start names $net, which $name does not have"
+        }
+        dict set levels $spelled $level
+    }
+    set start $levels
+    if {[dict size $start] > 0 && [dict size $conditions] > 0} {
+        refuse "$name is judged from a stated start, where its three-state conditions have no inputs to read"
     }
     set gates {}
     set nets {}
@@ -210,6 +340,7 @@ proc tdrop::judge {cell {start {}}} {
     set states {}
     foreach vector $vectors {
         set values [tdrop::settle $cell $vector $start]
+        tdrop::check_inputs $cell $vector $values $inputs
         foreach net $judged {
             if {![dict exists $values $net]} {
                 dict set states $net [tdrop::label $vector] {Z weak}
@@ -218,31 +349,41 @@ proc tdrop::judge {cell {start {}}} {
             dict set states $net [tdrop::label $vector] [dict get $values $net]
         }
     }
+    if {[llength $inputs] > 0 && [llength $outputs] == 0} {
+        refuse "$name has inputs and no output, so nothing that it drives would be judged"
+    }
+
     set verdicts {}
     foreach net $judged {
         set bad {}
+        set off {}
+        set index 0
         dict for {label level} [dict get $states $net] {
-            lassign $level value strength
-            set kind [switch -- $value {
-                1 { expr {$strength eq "strong" ? "" : "weak high"} }
-                0 { expr {$strength eq "strong" ? "" : "weak low"} }
-                Z { string cat floating }
-                default { string cat undecided }
-            }]
-            if {$kind ne ""} {
+            set kind [tdrop::kind $level]
+            set vector [lindex $vectors $index]
+            incr index
+            if {[dict exists $conditions $net] && [expression::evaluate [dict get $conditions $net] $vector]} {
+                if {$kind eq "floating"} {
+                    lappend off $label
+                } else {
+                    lappend bad [list $label "not off"]
+                }
+                continue
+            }
+            if {$kind ne "strong"} {
                 lappend bad [list $label $kind]
             }
         }
         set driven [expr {[dict exists $gates $net] ? [dict get $gates $net] : {}}]
         set output [expr {$net in $outputs}]
-        if {[llength $bad] == 0} {
-            set verdict strong
-        } elseif {[llength $driven] > 0 || $output} {
-            set verdict flagged
+        if {[llength $bad] > 0} {
+            set verdict [expr {[llength $driven] > 0 || $output ? "flagged" : "reported"}]
+        } elseif {[llength $off] > 0} {
+            set verdict three-state
         } else {
-            set verdict reported
+            set verdict strong
         }
-        lappend verdicts [dict create node $net verdict $verdict output $output gates $driven levels $bad \
+        lappend verdicts [dict create node $net verdict $verdict output $output gates $driven levels $bad off $off \
             states [dict get $states $net]]
     }
     return $verdicts
@@ -261,6 +402,9 @@ proc tdrop::describe {cell verdict} {
             lappend parts "$kind in [join $labels {, }]"
         }
         append text ", [join $parts {; }]"
+    }
+    if {[llength [dict get $verdict off]] > 0} {
+        append text ", off by design in [join [dict get $verdict off] {, }]"
     }
     set drives {}
     if {[dict get $verdict output]} {
@@ -287,8 +431,8 @@ proc tdrop::start_levels {words} {
 proc tdrop::main {words} {
     variable usage
     try {
-        set options [netlist::arguments $words {cell node start} $usage]
-        set cell [netlist::read [dict get $options netlist] [lindex [dict get $options cell] 0]]
+        set options [netlist::arguments $words {cell node liberty three-state start} $usage]
+        set cell [lindex [netlist::cell_and_tap [dict merge $options {tap {}}]] 0]
     } trap {NETLIST} {message} {
         refuse $message
     }
@@ -296,7 +440,7 @@ proc tdrop::main {words} {
     set flagged 0
     set shown 0
     foreach verdict [tdrop::judge $cell [tdrop::start_levels [dict get $options start]]] {
-        if {$only ne "" && [dict get $verdict node] ne $only} {
+        if {$only ne "" && ![string equal -nocase [dict get $verdict node] $only]} {
             continue
         }
         incr shown
@@ -308,6 +452,7 @@ proc tdrop::main {words} {
     if {$only ne "" && $shown == 0} {
         refuse "[dict get $cell name] has no judged node $only"
     }
+    puts [format "tdrop %s: %d nodes, %d flagged; %s" [dict get $cell name] $shown $flagged [netlist::census $cell]]
     return [expr {$flagged > 0}]
 }
 

@@ -72,9 +72,17 @@ test bodytie-read-1 {a MOS with three nodes fails} -body {
     bodytie::read [case short_device] short_device
 } -returnCodes error -match glob -result {bodytie: *short_device.spice line 3: sg13_lv_pmos XMP has 3 nodes, not drain, gate, source and bulk}
 
-test bodytie-read-2 {a device it cannot judge fails} -body {
+test bodytie-read-2 {a device it cannot account for fails} -body {
+    bodytie::read [case diode] diode
+} -returnCodes error -match glob -result {bodytie: *diode.spice line 3: XD1 calls dantenna, which the QA kit cannot account for}
+
+test bodytie-read-6 {a kit resistor is a wire, so a well that reaches VDD through one is tied} -body {
+    verdicts resistor_bulk
+} -result {{XMP tied {bulk on VDD, which reaches VDD}} {XMN tied {bulk on VSS, which reaches VSS}}}
+
+test bodytie-read-7 {a kit resistor that joins two ports fails} -body {
     bodytie::read [case resistor] resistor
-} -returnCodes error -match glob -result {bodytie: *resistor.spice line 3: XR1 is a rppd, which the QA kit cannot judge}
+} -returnCodes error -match glob -result {bodytie: *resistor.spice: resistors of resistor join A and Y, which the QA kit cannot judge apart}
 
 test bodytie-read-3 {a subcircuit with no .ends fails} -body {
     bodytie::read [case no_ends] no_ends
@@ -107,5 +115,17 @@ test bodytie-command-4 {exit 2 on a garbled netlist} -body {
 test bodytie-command-5 {the tap's ties through --tap} -body {
     run --tap [case tap] [case tapless_well]
 } -result {0 {bodytie tapless_well: 2 of 2 bulks tied}}
+
+test bodytie-case-1 {lower-case rails are the rails} -body {
+    verdicts lower_rails
+} -result {{XMP tied {bulk on vdd, which reaches vdd}} {XMN tied {bulk on vss, which reaches vss}}}
+
+test bodytie-case-2 {a tapless cell's nets meet the tap's ties whatever their case} -body {
+    verdicts tapless_lower tap
+} -result {{XMP tied {bulk on WELL, which reaches vdd through tap}} {XMN tied {bulk on SUB!, which reaches vss through tap}}}
+
+test bodytie-command-6 {exit 2 when the PININFO leaves a port without a direction} -body {
+    run [case port_missing]
+} -match glob -result {2 {bodytie: *port_missing.spice: port Y of port_missing has no direction in its PININFO}}
 
 cleanupTests

@@ -3,9 +3,14 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root qa agreement.tcl]
+source [file join $root qa bodytie.tcl]
 set qa_script [file join $root qa qa.tcl]
 set tdrop_script [file join $root qa tdrop.tcl]
 set cases [file join $root tests cases qa]
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+set kit_cdl [file join $kit cdl sg13g2_stdcell.cdl]
+set kit_spice [file join $kit spice sg13g2_stdcell.spice]
+set kit_liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]
 
 file mkdir [file join $root build tests qa]
 configure -tmpdir [file join $root build tests qa]
@@ -74,7 +79,7 @@ test tdrop-6b {a ring that does not settle from its start fails} -body {
 
 test tdrop-7 {a netlist without PININFO fails} -body {
     tdrop::judge [netlist::read [case no_pininfo.spice] no_pininfo]
-} -returnCodes error -result {tdrop: no_pininfo has no PININFO, so its inputs are unknown}
+} -returnCodes error -result {tdrop: no_pininfo has no port directions: give its PININFO or its Liberty file with --liberty}
 
 test tdrop-8 {a start level other than 0 or 1 fails} -body {
     tdrop::start_levels {HI=2}
@@ -83,15 +88,15 @@ test tdrop-8 {a start level other than 0 or 1 fails} -body {
 # the command
 test qa-1 {exit 0 when nothing is flagged} -body {
     run $qa_script [case inverter.spice]
-} -result {0 {qa inverter: 1 nodes, 2 bulks, 0 flagged}}
+} -result {0 {qa inverter: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}}
 
 test qa-2 {exit 1 when a node is flagged} -body {
     run $qa_script [case nmos_pass.spice]
-} -result {1 {qa nmos_pass: 2 nodes, 3 bulks, 2 flagged}}
+} -result {1 {qa nmos_pass: 2 nodes, 3 bulks, 2 flagged; 3 MOS, 0 ties, 0 resistors, 0 capacitors}}
 
 test qa-3 {--node limits the verdict to one node} -body {
     list [run $qa_script --node n1 [case nand2.spice]] [run $qa_script --node Y [case nand2.spice]]
-} -result {{0 {qa nand2: 1 nodes, 0 bulks, 0 flagged}} {0 {qa nand2: 1 nodes, 0 bulks, 0 flagged}}}
+} -result {{0 {qa nand2: 1 nodes, 0 bulks, 0 flagged; 4 MOS, 0 ties, 0 resistors, 0 capacitors}} {0 {qa nand2: 1 nodes, 0 bulks, 0 flagged; 4 MOS, 0 ties, 0 resistors, 0 capacitors}}}
 
 test qa-4 {--node with a node the cell does not have fails} -body {
     run $qa_script --node nothing [case nand2.spice]
@@ -118,6 +123,159 @@ test qa-8 {the CSV rows of a cell} -body {
     file delete $csv
     lrange [split [string trim $text] \n] 0 1
 } -result {{restored,node,X,flagged,weak low in !A&!B,output,} restored,node,bn,strong,,,}
+
+# port directions
+test ports-1 {a PININFO without a direction for a port fails and names the port} -body {
+    run $qa_script [case port_missing.spice]
+} -match glob -result {2 {qa: *port_missing.spice: port Y of port_missing has no direction in its PININFO}}
+
+test ports-2 {a PININFO entry for a port that the .subckt line lacks fails} -body {
+    run $qa_script [case port_extra.spice]
+} -match glob -result {2 {qa: *port_extra.spice line 3: the PININFO gives a direction to Z, which is not a port of port_extra}}
+
+test ports-3 {an output marked as an input fails, because the cell drives it} -body {
+    run $qa_script [case port_as_input.spice]
+} -result {2 {tdrop: port Z of port_as_input is marked as an input, but in !A&Z XMN2 joins it to VSS at 0, so the cell drives it}}
+
+test ports-4 {a port given a direction twice fails, whatever its case} -body {
+    run $qa_script [case port_twice.spice]
+} -match glob -result {2 {qa: *port_twice.spice line 3: the PININFO gives port A of port_twice a direction twice}}
+
+test ports-5 {a signal port marked inout fails} -body {
+    run $qa_script [case port_inout.spice]
+} -result {2 {tdrop: port Y of port_inout is marked inout, and the QA kit judges a signal port as an input or an output}}
+
+test ports-6 {a cell with inputs and no output fails} -body {
+    run $qa_script [case no_output.spice]
+} -result {2 {tdrop: no_output has inputs and no output, so nothing that it drives would be judged}}
+
+test ports-7 {the ports of a Liberty entry give the directions} -body {
+    run $qa_script --liberty [case buffer.lib] [case buffer.spice]
+} -result {0 {qa buffer: 2 nodes, 4 bulks, 0 flagged; 4 MOS, 0 ties, 0 resistors, 0 capacitors}}
+
+test ports-8 {a PININFO that disagrees with the Liberty entry fails} -body {
+    run $qa_script --liberty [case buffer.lib] [case port_as_input.spice]
+} -match glob -result {2 {qa: port Z of port_as_input is an input in its PININFO and an output in *buffer.lib}}
+
+test ports-9 {a Liberty pin that the netlist lacks fails} -body {
+    run $qa_script --liberty [case buffer.lib] [case buffer_extra.spice]
+} -match glob -result {2 {qa: pin EN of buffer_extra in *buffer.lib is not a port of its netlist}}
+
+test ports-10 {a cell missing from the Liberty file fails} -body {
+    run $qa_script --liberty [case buffer.lib] [case inverter.spice]
+} -match glob -result {2 {qa: *buffer.lib has no cell inverter}}
+
+test ports-11 {a garbled or missing Liberty file fails} -body {
+    list [run $qa_script --liberty [case garbled.lib] [case buffer.spice]] \
+        [run $qa_script --liberty [case absent.lib] [case buffer.spice]]
+} -match glob -result {{2 {qa: *garbled.lib:4: the file ends inside a statement}} {2 {qa: *absent.lib: no such file}}}
+
+# names without case
+test case-1 {lower-case rails and ports and a mixed-case inner net give the upper-case verdicts} -body {
+    set upper [nodes buffer]
+    set lower [nodes buffer_case]
+    list [expr {[string tolower $upper] eq [string tolower $lower]}] $lower
+} -result {1 {{x strong {}} {Mid strong {}}}}
+
+test case-2 {the bulks of a cell with lower-case rails are tied, each net spelled as its first use} -body {
+    lmap verdict [bodytie::judge [netlist::read [case buffer_case.spice] buffer_case]] {dict get $verdict reason}
+} -result {{bulk on vdd, which reaches vdd} {bulk on vss, which reaches vss} {bulk on vdd, which reaches vdd} {bulk on vss, which reaches vss}}
+
+test case-3 {the command takes the cell, the node and a start in any case} -body {
+    list [run $qa_script --cell BUFFER_CASE --node MID [case buffer_case.spice]] \
+        [lindex [run $qa_script --start hi=1 --start lo=0 [case latch.spice]] 0]
+} -result {{0 {qa Buffer_Case: 1 nodes, 0 bulks, 0 flagged; 4 MOS, 0 ties, 0 resistors, 0 capacitors}} 0}
+
+# every element line
+test elements-1 {a series resistor on the output is a wire, so the output stays strong} -body {
+    list [nodes series_resistor] [run $qa_script [case series_resistor.spice]]
+} -result {{{Y strong {}}} {0 {qa series_resistor: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 1 resistor, 0 capacitors}}}
+
+test elements-1b {a resistor of the kit on the input is a wire} -body {
+    list [nodes kit_resistor] [run $qa_script [case kit_resistor.spice]]
+} -result {{{Y strong {}}} {0 {qa kit_resistor: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 1 resistor, 0 capacitors}}}
+
+test elements-2 {a capacitor is counted and changes no verdict} -body {
+    list [nodes capacitor] [run $qa_script [case capacitor.spice]]
+} -result {{{Y strong {}}} {0 {qa capacitor: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 1 capacitor}}}
+
+test elements-2b {a capacitor of the kit is counted and changes no verdict} -body {
+    list [nodes kit_capacitor] [run $qa_script [case kit_capacitor.spice]]
+} -result {{{Y strong {}}} {0 {qa kit_capacitor: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 1 capacitor}}}
+
+test elements-3 {a diode fails with its line, counted across a continued line} -body {
+    run $qa_script [case diode.spice]
+} -match glob -result {2 {qa: *diode.spice line 8: D1 is a diode, which the QA kit cannot account for}}
+
+test elements-4 {a call of a subcircuit that is not a kit device fails with its line} -body {
+    run $qa_script [case unknown_call.spice]
+} -match glob -result {2 {qa: *unknown_call.spice line 8: X1 calls helper, which the QA kit cannot account for}}
+
+test elements-5 {a source fails with its line} -body {
+    run $qa_script [case source.spice]
+} -match glob -result {2 {qa: *source.spice line 6: V1 is a voltage source, which the QA kit cannot account for}}
+
+test elements-6 {an include inside the subcircuit fails} -body {
+    run $qa_script [case include.spice]
+} -match glob -result {2 {qa: *include.spice line 5: .include inside the subcircuit include, which the QA kit does not read}}
+
+test elements-7 {a resistor that joins two ports fails} -body {
+    run $qa_script [case ports_joined.spice]
+} -match glob -result {2 {qa: *ports_joined.spice: resistors of ports_joined join A and Y, which the QA kit cannot judge apart}}
+
+test elements-8 {a node held by an NMOS diode alone is weak low, and the PMOS it turns on drives a strong high} -body {
+    list [node diode_tie HI] [node diode_tie n]
+} -result {{strong {}} {flagged {{power-up {weak low}}}}}
+
+# fights
+test fight-1 {a node that one path pulls high and another low is a fight, flagged on an output} -body {
+    list [node fight Y] [run $qa_script [case fight.spice]]
+} -result {{flagged {{!A&B fight} {A&!B floating}}} {1 {qa fight: 1 nodes, 2 bulks, 1 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}}}
+
+# three-state outputs and the kit's netlists
+test kit-1 {the kit's three-state buffer passes with Z off by design where TE_B holds} -body {
+    set result [run $qa_script --cell sg13g2_ebufn_2 --liberty $kit_liberty $kit_cdl]
+    set cell [netlist::apply_liberty [netlist::read $kit_cdl sg13g2_ebufn_2] $kit_liberty]
+    set z [lindex [tdrop::judge $cell] 0]
+    list $result [tdrop::describe $cell $z]
+} -result {{0 {qa sg13g2_ebufn_2: 5 nodes, 8 bulks, 0 flagged; 8 MOS, 0 ties, 0 resistors, 0 capacitors}} {node sg13g2_ebufn_2 Z: three-state, off by design in !A&TE_B, A&TE_B; drives the output port}}
+
+test kit-2 {the same cell with its three-state condition inverted is flagged} -body {
+    list [run $qa_script --cell sg13g2_ebufn_2 --three-state Z=TE_B $kit_cdl] \
+        [run $qa_script --cell sg13g2_ebufn_2 --three-state Z=!TE_B $kit_cdl]
+} -result {{0 {qa sg13g2_ebufn_2: 5 nodes, 8 bulks, 0 flagged; 8 MOS, 0 ties, 0 resistors, 0 capacitors}} {1 {qa sg13g2_ebufn_2: 5 nodes, 8 bulks, 1 flagged; 8 MOS, 0 ties, 0 resistors, 0 capacitors}}}
+
+test kit-3 {a three-state condition on an unknown input or a non-output fails} -body {
+    list [run $qa_script --cell sg13g2_ebufn_2 --three-state Z=EN $kit_cdl] \
+        [run $qa_script --cell sg13g2_ebufn_2 --three-state A=TE_B $kit_cdl] \
+        [run $qa_script --cell sg13g2_ebufn_2 --three-state Z $kit_cdl]
+} -result {{2 {tdrop: the three-state condition 'EN' uses EN, which is not an input}} {2 {tdrop: sg13g2_ebufn_2 has a three-state condition on A, which is not an output}} {2 {qa: --three-state takes PIN=EXPR, not 'Z'}}}
+
+test kit-4 {a kit cell from the plain SPICE with --liberty gives the verdicts of its CDL} -body {
+    set same {}
+    foreach name {sg13g2_a21oi_1 sg13g2_ebufn_2 sg13g2_mux2_1} {
+        set forms {}
+        foreach path [list $kit_cdl $kit_spice] {
+            set cell [netlist::apply_liberty [netlist::read $path $name] $kit_liberty]
+            lappend forms [lmap verdict [tdrop::judge $cell] {dict remove $verdict gates}] \
+                [lmap verdict [bodytie::judge $cell] {dict get $verdict verdict}]
+        }
+        lappend same [expr {[lrange $forms 0 1] eq [lrange $forms 2 3]}]
+    }
+    list $same [run $qa_script --cell sg13g2_a21oi_1 --liberty $kit_liberty $kit_spice]
+} -result {{1 1 1} {0 {qa sg13g2_a21oi_1: 3 nodes, 6 bulks, 0 flagged; 6 MOS, 0 ties, 0 resistors, 0 capacitors}}}
+
+test kit-5 {the kit's plain SPICE without --liberty has no directions} -body {
+    run $qa_script --cell sg13g2_inv_1 $kit_spice
+} -result {2 {tdrop: sg13g2_inv_1 has no port directions: give its PININFO or its Liberty file with --liberty}}
+
+# a listed miss: the kit's tie holds net1 one threshold above VSS through the diode MN0 by design,
+# and net1 drives only MP0, which it turns fully on, and MN0's own gate; tdrop flags it as a weak
+# low that drives gates, because it does not tell a PMOS gate from an NMOS gate
+test kit-miss-1 {the diode-held node of the kit's tie is flagged, a listed miss} -body {
+    set cell [netlist::read $kit_cdl sg13g2_tiehi]
+    lmap verdict [tdrop::judge $cell] {list [dict get $verdict node] [dict get $verdict verdict]}
+} -result {{L_HI strong} {net1 flagged} {net2 strong} {net3 strong}}
 
 # the DC agreement
 test agreement-1 {a node held within 10% of its rail under the load is full, just past is degraded} -body {

@@ -118,6 +118,8 @@ check real_buf [file join $library crow8_buf_1.gds] --mode cell --lef [file join
     --schematic [file join $root build netlist crow8_buf_1.spice] --tap crow8_tap
 check_cell no_template_rail [file join $scratch cell_good.gds] --template [file join $scratch no_rail_width.template]
 check cell_without_lef [file join $scratch cell_good.gds] --mode cell --schematic $cell_schematic
+scratch_file upper_case.spice ".SUBCKT CELL_GOOD A Y Vdd vss\n.ENDS\n" lf
+check upper_case [file join $scratch cell_good.gds] --mode cell --lef $cell_lef --schematic [file join $scratch upper_case.spice]
 foreach name $array_cases {
     check_array $name
 }
@@ -474,6 +476,10 @@ test template-deck-cell-18 {a block run judges tap reach with the placement} -bo
 test template-deck-cell-19 {Metal2 at 0.36 um from both edges passes, 5 nm closer to either fails} -body {
     list [code metal2_limit] [places metal2_low metal2_edge] [places metal2_high metal2_edge]
 } -result {0 {(0.62,0.355;0.82,0.36)} {(0.62,3;0.82,3.005)}}
+
+test template-deck-cell-20 {a schematic whose subcircuit and rails are in another case gives the same signal ports} -body {
+    list [code upper_case] [summary upper_case]
+} -result {0 {template.drc: SCRATCH/cell_good.gds: passed (cell rules), tap reach left out (a cell alone is out of reach by design)}}
 
 # arrays
 test template-deck-array-1 {two rows in N, FN, FS and S with taps pass} -body {

@@ -129,7 +129,7 @@ proc deck::lef_size {path name} {
     return [list $width $height]
 }
 
-# the signal ports of a cell's schematic netlist
+# the signal ports of a cell's schematic netlist, whose names SPICE reads without case
 proc deck::signal_ports {path name} {
     if {[catch {open $path r} channel]} {
         refuse "$path: cannot read"
@@ -139,8 +139,8 @@ proc deck::signal_ports {path name} {
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
-            return [lsearch -all -inline -not -regexp [lrange $words 2 end] {^(VDD|VSS)$}]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            return [lsearch -all -inline -not -nocase -regexp [lrange $words 2 end] {^(VDD|VSS)$}]
         }
     }
     refuse "$path: no subcircuit $name"

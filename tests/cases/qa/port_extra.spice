@@ -1,0 +1,6 @@
+* written here as a test case: a PININFO entry for a port that the .subckt line lacks
+.subckt port_extra A Y VDD VSS
+*.PININFO A:I Y:O Z:O VDD:B VSS:B
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends

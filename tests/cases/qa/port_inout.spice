@@ -1,0 +1,6 @@
+* written here as a test case: an inverter whose output the PININFO marks as inout
+.subckt port_inout A Y VDD VSS
+*.PININFO A:I Y:B VDD:B VSS:B
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
