@@ -499,8 +499,8 @@ QA kit chapter, section Reading a netlist.
        A port that the cell drives but that is marked as an input, a signal
        port marked inout and a cell with inputs and no output stop the run
        with exit 2.
-     - Built: ports-1 to ports-11 in tests/qa.test and bodytie-command-6 in
-       tests/bodytie.test.
+     - Built: ports-1 to ports-11 with ports-3b and ports-3c in
+       tests/qa.test, and bodytie-command-6 in tests/bodytie.test.
    * - name_case
      - Supplies spelled vdd and vss flag every bulk and the output as
        floating, and a net spelled a beside the port A is a separate
@@ -518,7 +518,7 @@ QA kit chapter, section Reading a netlist.
      - high
      - Resistors are wires, capacitors are counted and left out, and any
        other element or dot command stops the run with its line number.
-     - Built: elements-1 to elements-7 in tests/qa.test, bodytie-read-2,
+     - Built: elements-1 to elements-8 in tests/qa.test, bodytie-read-2,
        bodytie-read-6 and bodytie-read-7 in tests/bodytie.test. The kit's
        sg13g2_antennanp, which has no output, is refused for its diodes.
    * - three_state

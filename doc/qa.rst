@@ -445,7 +445,9 @@ Every line inside the subcircuit is accounted for:
        subcircuit or model
      - refused with its line number, because a skipped element can leave a
        node floating or hide one
-   * - a dot command other than ``.ends``, such as ``.include``
+   * - ``.param``
+     - passed over, because it adds no element
+   * - any other dot command inside the subcircuit, such as ``.include``
      - refused with its line number
    * - ``*.PININFO``
      - the port directions, below
@@ -467,9 +469,11 @@ port or a port is not a pin, and when the PININFO and the Liberty file
 disagree. The rails take no direction from a Liberty file, which may list
 them as pg_pin groups or not at all. A signal port marked inout is refused,
 because the check judges a signal port as an input or an output. The run
-also stops when the cell drives a port marked as an input (one conducting
-device joins it to a rail or another input at the other level in some
-vector), and when a cell has inputs and no output.
+also stops when the cell drives a port marked as an input, and when a cell
+has inputs and no output. The cell drives an input when, in some vector,
+conducting devices join it to a rail at the other level, directly or across
+inner nodes, or one conducting device joins it to another input at the other
+level. Two inputs that meet across an inner node make a fight on that node.
 
 An output with a three-state condition, the ``three_state`` attribute of its
 Liberty pin or ``--three-state PIN=EXPR`` on the command line, is judged
@@ -656,9 +660,12 @@ rails and ports and a mixed-case inner net gives the verdicts of the
 upper-case one, and so does a tapless cell against the tap's upper-case
 ties. A series resistor on an output and a kit resistor on an input keep
 the output strong, a capacitor and a kit capacitor are counted and change
-nothing, and a diode after a continued line, a call of another subcircuit,
-a voltage source, an ``.include`` and a resistor between two ports stop the
-run with their line. A node held by an NMOS diode alone is weak low, and a
+nothing, a ``.param`` line is passed over, and a diode after a continued
+line, a call of another subcircuit, a voltage source, an ``.include`` and a
+resistor between two ports stop the run with their line. An output that
+meets the rails only across its stacks' inner nodes is refused when marked
+as an input, and two inputs that meet across an inner node are a fight
+there. A node held by an NMOS diode alone is weak low, and a
 node that a PMOS and an NMOS drive at once is a fight, flagged on an output.
 The kit's cells are read from ``$PDK_ROOT`` at test time and never copied:
 sg13g2_ebufn_2 from the CDL passes with Z off by design under the Liberty

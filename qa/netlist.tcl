@@ -124,6 +124,9 @@ proc netlist::read {path name} {
         if {!$inside} {
             continue
         }
+        if {$head eq ".param"} {
+            continue
+        }
         if {[string index $head 0] eq "."} {
             refuse "$path line $number: [lindex $words 0] inside the subcircuit $found, which the QA kit does not read"
         }

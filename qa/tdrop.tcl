@@ -279,23 +279,40 @@ proc tdrop::rename_pins {tree inputs text} {
     return [list $operator {*}[lmap operand [lrange $tree 1 end] {tdrop::rename_pins $operand $inputs $text}]]
 }
 
-# an input that one conducting device joins to a rail or another input at the other level is
-# driven by the cell, so it is an output or the netlist is wrong
+# an input that conducting devices join to a rail at the other level, directly or across inner
+# nodes, or that one conducting device joins to another input at the other level, is driven by the
+# cell, so it is an output or the netlist is wrong. Inputs that meet across inner nodes are left to
+# the fight verdict of those nodes.
 proc tdrop::check_inputs {cell vector values inputs} {
     set supplies [netlist::supplies $cell]
+    set free {}
+    set channels {}
     foreach device [dict get $cell devices] {
-        if {[tdrop::conducts $device $values] ne "on"} {
-            continue
-        }
+        set state [tdrop::conducts $device $values]
         set drain [dict get $device drain]
         set source [dict get $device source]
-        foreach {port other} [list $drain $source $source $drain] {
-            if {$port ni $inputs || !([dict exists $supplies $other] || $other in $inputs)} {
-                continue
+        dict lappend channels $drain [list $source [dict get $device type] $state]
+        dict lappend channels $source [list $drain [dict get $device type] $state]
+        foreach net [list $drain $source] {
+            if {![dict exists $supplies $net] && $net ni $inputs} {
+                dict set free $net 1
             }
+        }
+        if {$state ne "on"} {
+            continue
+        }
+        foreach {port other} [list $drain $source $source $drain] {
+            if {$port in $inputs && $other in $inputs
+                    && [lindex [dict get $values $port] 0] ne [lindex [dict get $values $other] 0]} {
+                refuse "port $port of [dict get $cell name] is marked as an input, but in [tdrop::label $vector] [dict get $device name] joins it to $other at [lindex [dict get $values $other] 0], so the cell drives it"
+            }
+        }
+    }
+    foreach port $inputs {
+        foreach other [tdrop::reach $port $free $channels tdrop::any_on] {
             set level [lindex [dict get $values $other] 0]
-            if {[lindex [dict get $values $port] 0] ne $level} {
-                refuse "port $port of [dict get $cell name] is marked as an input, but in [tdrop::label $vector] [dict get $device name] joins it to $other at $level, so the cell drives it"
+            if {[dict exists $supplies $other] && [lindex [dict get $values $port] 0] ne $level} {
+                refuse "port $port of [dict get $cell name] is marked as an input, but in [tdrop::label $vector] conducting devices join it to $other at $level, so the cell drives it"
             }
         }
     }

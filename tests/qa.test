@@ -135,7 +135,15 @@ test ports-2 {a PININFO entry for a port that the .subckt line lacks fails} -bod
 
 test ports-3 {an output marked as an input fails, because the cell drives it} -body {
     run $qa_script [case port_as_input.spice]
-} -result {2 {tdrop: port Z of port_as_input is marked as an input, but in !A&Z XMN2 joins it to VSS at 0, so the cell drives it}}
+} -result {2 {tdrop: port Z of port_as_input is marked as an input, but in !A&Z conducting devices join it to VSS at 0, so the cell drives it}}
+
+test ports-3b {an output that meets the rails only across its stacks' inner nodes, marked as an input, fails} -body {
+    run $qa_script [case stack_as_input.spice]
+} -result {2 {tdrop: port Z of stack_as_input is marked as an input, but in !A&!EN&!EN_B&!Z conducting devices join it to VDD at 1, so the cell drives it}}
+
+test ports-3c {two inputs that meet across an inner node are a fight there, not a port error} -body {
+    lindex [node inputs_meet m] 1
+} -match glob -result {*{!D0&D1&S0&S1 fight}*}
 
 test ports-4 {a port given a direction twice fails, whatever its case} -body {
     run $qa_script [case port_twice.spice]
@@ -218,6 +226,10 @@ test elements-5 {a source fails with its line} -body {
 test elements-6 {an include inside the subcircuit fails} -body {
     run $qa_script [case include.spice]
 } -match glob -result {2 {qa: *include.spice line 5: .include inside the subcircuit include, which the QA kit does not read}}
+
+test elements-6b {a parameter line inside the subcircuit adds no element and is passed over} -body {
+    run $qa_script [case param.spice]
+} -result {0 {qa param: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}}
 
 test elements-7 {a resistor that joins two ports fails} -body {
     run $qa_script [case ports_joined.spice]
