@@ -643,3 +643,20 @@ Findings of the project's own runs
        multiplexer, so the cell is 17 sites wide (27.42 um²) instead of 16.
      - the template deck's pin_off_track rule in ``make template-deck``, and
        the fault pin_off_track.
+   * - RUN9
+     - Netlists written to probe the reader gave a silent pass or a wrong
+       verdict: a resistor from VDD to an inner node took the node's name
+       away, a ptap1 on an output and an ntap1 on an inner node were never
+       seen by the levels, a device from VDD to VSS showed on no node, a
+       device with ``m=0`` was judged, two inputs that met through two
+       devices made a fight that was only reported, a start on a latch with
+       inputs judged the power-up state alone, a PMOS against an NMOS diode
+       did not settle, and a ``PARAMS:`` list, a comment inside a continued
+       line and a second definition of the cell were misread. A tapless
+       cell's signal net named well, carrying a PMOS bulk, was tied through
+       the tap's net of that name.
+     - high
+     - Each of these now stops the run with exit 2, or is flagged (the fight
+       wherever it is, the diode's fight), or is read as ngspice reads it.
+     - probe-1 to probe-9 in tests/qa.test and bodytie-case-3 in
+       tests/bodytie.test.

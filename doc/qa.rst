@@ -437,8 +437,8 @@ Every line inside the subcircuit is accounted for:
    * - X line of ntap1 or ptap1
      - a wire that ties a well or the substrate, read by the body-tie check
    * - R line, or X line of rsil, rhigh or rppd
-     - a wire between its first two nodes; the nets it joins take the name of
-       the port or rail among them
+     - a wire between its first two nodes, whose nets take the name of the
+       port or rail among them
    * - C line, or X line of cap_cmim or cap_rfcmim
      - left out of the levels and counted in the summary line
    * - any other element, such as a diode, a source, or a call of any other
@@ -455,8 +455,14 @@ Every line inside the subcircuit is accounted for:
      - passed over
 
 Resistors that join two ports, or a port and a rail, are refused, because
-the nets could not be judged apart. CDL's ``/`` before a subcircuit name and
-inline comments after ``$`` or ``;`` are passed over.
+the nets could not be judged apart, and so is a resistor from a rail to a
+net of a channel or a gate, which is a load that switch-level levels cannot
+judge. A tie that lands on a net of a channel or a gate, a device with
+``m=0``, which ngspice leaves out, and a second definition of the cell are
+refused too. A ``PARAMS:`` list on the ``.subckt`` line, CDL's ``/`` before a
+subcircuit name, inline comments after ``$`` or ``;`` and comment lines
+between a line and its continuation are passed over, as ngspice reads
+them.
 
 Port directions come from the PININFO comment of xschem and CDL, or from the
 cell's pins in a Liberty file given with ``--liberty FILE``, such as the
@@ -474,6 +480,8 @@ has inputs and no output. The cell drives an input when, in some vector,
 conducting devices join it to a rail at the other level, directly or across
 inner nodes, or one conducting device joins it to another input at the other
 level. Two inputs that meet across an inner node make a fight on that node.
+A device that conducts from one rail to the other is a short that no node
+shows, and it stops the run too.
 
 An output with a three-state condition, the ``three_state`` attribute of its
 Liberty pin or ``--three-state PIN=EXPR`` on the command line, is judged
@@ -516,17 +524,21 @@ holds its node against a pass device. A device whose gate is tied to its
 drain or source is a diode. A net that nothing else drives leaks through an
 NMOS diode to within a threshold of a low, or through a PMOS diode to within
 a threshold of a high, and takes that level as weak. The kit's tie cells
-bias their inner node this way. The levels are settled again until no
+bias their inner node this way. A diode whose node is in a fight conducts,
+because the fight is its own current. The levels are settled again until no
 net changes, and a cell that has not settled after four rounds for each net
 stops the check with exit 2. A cell that holds state is judged from a stated start rather
 than vector by vector: ``--start NET=0|1`` gives the start, and crow8_tie is
 judged from the power-up state that benches/tie_powerup.sp holds to its
 specification rows, HI high and LO low. Without a start its two nets are
-undecided.
+undecided. A start is refused on a cell with inputs, because only the
+power-up state would be judged and every input vector would be left out.
 
 A net is flagged when it is weak, floating, in a fight or undecided in some
-vector and drives a gate or is an output. A net that is weak but drives no
-gate, such as the inner node of a series stack, is reported and not flagged.
+vector and drives a gate or is an output. A fight is flagged wherever it is,
+because it is a current between the rails or between two drivers. A net
+that is weak but drives no gate, such as the inner node of a series stack,
+is reported and not flagged.
 The verdict of each net names the vectors of each level and the gates that
 the net drives. A three-state output that is strong wherever it is enabled
 and floats wherever it is off gets the verdict three-state and is not
@@ -540,7 +552,9 @@ reaches VSS as LVS sees it, with the ntap1 and ptap1 devices and resistors
 taken as wires. A bulk on any other net, an inner node, an input or the
 other rail, is flagged with the device and the net, and so is a bulk whose
 ties reach both rails. A cell with no ties of its own is read with the ties
-of crow8_tap (``--tap``), which joins well to VDD and sub! to VSS. For the
+of crow8_tap (``--tap``), which joins well to VDD and sub! to VSS. The
+tap's ties reach only nets that carry bulks alone, so a signal net of the
+cell that shares a name with the tap's well is not tied by them. For the
 tapless row cells, whose schematics name the bulk VDD or VSS, the check
 reduces to the net's name, because LVS gives an untied well the schematic's
 body net.
@@ -667,6 +681,12 @@ meets the rails only across its stacks' inner nodes is refused when marked
 as an input, and two inputs that meet across an inner node are a fight
 there. A node held by an NMOS diode alone is weak low, and a
 node that a PMOS and an NMOS drive at once is a fight, flagged on an output.
+The cases probe-1 to probe-9 came from probing the reader with netlists that
+a user might hand: a resistor load on an inner node, ties on an output and on
+an inner node, a device across the rails, ``m=0``, inputs that meet through
+two devices, a start on a cell with inputs, a PMOS against an NMOS diode, a
+``PARAMS:`` list and a comment inside a continued line, and a second
+definition of the cell.
 The kit's cells are read from ``$PDK_ROOT`` at test time and never copied:
 sg13g2_ebufn_2 from the CDL passes with Z off by design under the Liberty
 file's condition or ``--three-state Z=TE_B``, and is flagged under

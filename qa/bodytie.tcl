@@ -50,11 +50,24 @@ proc bodytie::judge {cell {tap {}}} {
     dict for {net level} [netlist::supplies $cell] {
         dict set spelled $level $net
     }
+    # the tap's ties reach the cell's well and substrate, which carry bulks alone, so a net of a
+    # channel or a gate that happens to share a name with the tap's is not tied by them
+    set signals {}
+    if {$through ne ""} {
+        foreach device [dict get $cell devices] {
+            foreach terminal {drain gate source} {
+                dict set signals [string tolower [dict get $device $terminal]] 1
+            }
+        }
+    }
     set verdicts {}
     foreach device [dict get $cell devices] {
         set bulk [dict get $device bulk]
         set key [string tolower $bulk]
-        set reached [expr {[dict exists $group $key] ? [dict get $group $key] : [list $key]}]
+        set reached [list $key]
+        if {[dict exists $group $key] && ![dict exists $signals $key]} {
+            set reached [dict get $group $key]
+        }
         set level [dict get $rails [dict get $device type]]
         set own [dict get $spelled $level]
         set other [dict get $spelled [expr {!$level}]]

@@ -24,7 +24,8 @@ proc netlist::is_rail {net} {
     return [expr {[string tolower $net] in $rails}]
 }
 
-# the lines of a netlist as {number text}, a continuation joined to the line it continues
+# the lines of a netlist as {number text}, a continuation joined to the line it continues across
+# any comment lines between them, as ngspice reads it
 proc netlist::lines {path} {
     if {![file readable $path]} {
         refuse "cannot read $path"
@@ -34,13 +35,17 @@ proc netlist::lines {path} {
     close $handle
     set lines {}
     set number 0
+    set last -1
     foreach line [split $text \n] {
         incr number
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        if {[string index $line 0] eq "+" && $last >= 0} {
+            lset lines $last 1 "[lindex $lines $last 1] [string range $line 1 end]"
             continue
         }
         lappend lines [list $number $line]
+        if {[string index [string trimleft $line] 0] ne "*"} {
+            set last [expr {[llength $lines] - 1}]
+        }
     }
     return $lines
 }
@@ -49,7 +54,7 @@ proc netlist::lines {path} {
 proc netlist::nodes {words} {
     set nodes {}
     foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0 || [string index $word 0] in {$ ;}} {
+        if {[string first = $word] >= 0 || [string index $word 0] in {$ ;} || [string equal -nocase $word params:]} {
             break
         }
         if {$word ne "/"} {
@@ -76,6 +81,7 @@ proc netlist::read {path name} {
     set entries {}
     set devices {}
     set wires {}
+    set tied {}
     set joins {}
     set census [dict create mos 0 ties 0 resistors 0 capacitors 0]
     foreach entry [netlist::lines $path] {
@@ -100,6 +106,9 @@ proc netlist::read {path name} {
             }
             if {[llength $words] < 2} {
                 refuse "$path line $number: a subcircuit with no name"
+            }
+            if {$found ne "" && [string equal -nocase [lindex $words 1] $found]} {
+                refuse "$path line $number: a second definition of $found"
             }
             if {$found eq "" && ($name eq "" || [string equal -nocase [lindex $words 1] $name])} {
                 set found [lindex $words 1]
@@ -150,6 +159,11 @@ proc netlist::read {path name} {
             if {[llength $nodes] != 4} {
                 refuse "$path line $number: $model $element has [llength $nodes] nodes, not drain, gate, source and bulk"
             }
+            foreach word $words {
+                if {[regexp -nocase {^m=(.*)$} $word -> count] && [string is double -strict $count] && $count == 0} {
+                    refuse "$path line $number: $element has m=0, so it stands for no device"
+                }
+            }
             lassign $nodes drain gate source bulk
             lappend devices [dict create name $element type ${type}mos drain $drain gate $gate source $source bulk $bulk]
             dict incr census mos
@@ -163,6 +177,7 @@ proc netlist::read {path name} {
                 refuse "$path line $number: $model $element has [llength $nodes] nodes, not two"
             }
             lappend wires $nodes
+            lappend tied [list $element $number $nodes]
             dict incr census ties
         } elseif {$model in $resistors || $letter eq "r"} {
             if {[llength $nodes] < 2} {
@@ -213,7 +228,25 @@ proc netlist::read {path name} {
         }
     }
 
-    set names [netlist::joined $path $found $ports $joins]
+    # nets of channels and gates, which a tie or a resistor to a rail would hide from the levels
+    set signals {}
+    foreach device $devices {
+        foreach terminal {drain gate source} {
+            set net [dict get $device $terminal]
+            if {![netlist::is_rail $net]} {
+                dict set signals $net 1
+            }
+        }
+    }
+    foreach tie $tied {
+        lassign $tie element number nodes
+        foreach net $nodes {
+            if {[dict exists $signals $net]} {
+                refuse "$path line $number: tie $element joins $net, a net of a channel or a gate"
+            }
+        }
+    }
+    set names [netlist::joined $path $found $ports $joins $signals]
     set renamed {}
     foreach device $devices {
         foreach terminal {drain gate source bulk} {
@@ -230,8 +263,9 @@ proc netlist::read {path name} {
 }
 
 # the one name of each net that resistors join to others: the port or rail among them, else the
-# first of them. Resistors that join two ports or rails leave nets that the QA kit cannot judge apart.
-proc netlist::joined {path cell ports joins} {
+# first of them. Resistors that join two ports or rails leave nets that the QA kit cannot judge apart,
+# and a resistor from a rail to a net of a channel or a gate is a load that it cannot judge.
+proc netlist::joined {path cell ports joins signals} {
     set group {}
     foreach join $joins {
         set members {}
@@ -256,6 +290,12 @@ proc netlist::joined {path cell ports joins} {
         }
         if {[llength $fixed] > 1} {
             refuse "$path: resistors of $cell join [join $fixed { and }], which the QA kit cannot judge apart"
+        }
+        set rail [lsearch -inline -regexp -nocase $fixed {^(vdd|vss)$}]
+        foreach member $members {
+            if {$rail ne "" && [dict exists $signals $member]} {
+                refuse "$path: resistors of $cell join $member to $rail, a resistive load that switch-level levels cannot judge"
+            }
         }
         dict set names $net [expr {[llength $fixed] == 1 ? [lindex $fixed 0] : [lindex $members 0]}]
     }

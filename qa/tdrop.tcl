@@ -33,9 +33,14 @@ proc tdrop::label {vector} {
     return [join $terms &]
 }
 
-# a device conducts, does not, or is undecided while its gate is
+# a device conducts, does not, or is undecided while its gate is. A diode whose node is in a fight
+# conducts, because the fight is its own current.
 proc tdrop::conducts {device values} {
     set gate [lindex [dict get $values [dict get $device gate]] 0]
+    if {$gate eq "X" && [lindex [dict get $values [dict get $device gate]] 1] eq "fight"
+            && [dict get $device gate] in [list [dict get $device drain] [dict get $device source]]} {
+        return on
+    }
     if {$gate ni {0 1}} {
         return unknown
     }
@@ -282,8 +287,9 @@ proc tdrop::rename_pins {tree inputs text} {
 # an input that conducting devices join to a rail at the other level, directly or across inner
 # nodes, or that one conducting device joins to another input at the other level, is driven by the
 # cell, so it is an output or the netlist is wrong. Inputs that meet across inner nodes are left to
-# the fight verdict of those nodes.
-proc tdrop::check_inputs {cell vector values inputs} {
+# the fight verdict of those nodes. A conducting device from rail to rail is a short that no node
+# shows.
+proc tdrop::check_paths {cell vector values inputs} {
     set supplies [netlist::supplies $cell]
     set free {}
     set channels {}
@@ -300,6 +306,10 @@ proc tdrop::check_inputs {cell vector values inputs} {
         }
         if {$state ne "on"} {
             continue
+        }
+        if {[dict exists $supplies $drain] && [dict exists $supplies $source]
+                && [dict get $supplies $drain] != [dict get $supplies $source]} {
+            refuse "[dict get $device name] of [dict get $cell name] joins $drain to $source in [tdrop::label $vector], a short across the rails"
         }
         foreach {port other} [list $drain $source $source $drain] {
             if {$port in $inputs && $other in $inputs
@@ -319,7 +329,8 @@ proc tdrop::check_inputs {cell vector values inputs} {
 }
 
 # the verdict of every judged node: each vector in which it is weak, floating, in a fight or
-# undecided, and the gates it drives; flagged when such a node drives a gate or is an output. An
+# undecided, and the gates it drives; flagged when such a node drives a gate or is an output, and a
+# fight wherever it is, because it is a current between the rails or two drivers. An
 # output with a three-state condition is off by design where it floats under that condition, and
 # anything else there is flagged.
 proc tdrop::judge {cell {start {}}} {
@@ -336,8 +347,8 @@ proc tdrop::judge {cell {start {}}} {
         dict set levels $spelled $level
     }
     set start $levels
-    if {[dict size $start] > 0 && [dict size $conditions] > 0} {
-        refuse "$name is judged from a stated start, where its three-state conditions have no inputs to read"
+    if {[dict size $start] > 0 && [llength $inputs] > 0} {
+        refuse "$name has inputs, and a stated start judges only the power-up state, which would leave every input vector unjudged"
     }
     set gates {}
     set nets {}
@@ -357,7 +368,7 @@ proc tdrop::judge {cell {start {}}} {
     set states {}
     foreach vector $vectors {
         set values [tdrop::settle $cell $vector $start]
-        tdrop::check_inputs $cell $vector $values $inputs
+        tdrop::check_paths $cell $vector $values $inputs
         foreach net $judged {
             if {![dict exists $values $net]} {
                 dict set states $net [tdrop::label $vector] {Z weak}
@@ -393,8 +404,9 @@ proc tdrop::judge {cell {start {}}} {
         }
         set driven [expr {[dict exists $gates $net] ? [dict get $gates $net] : {}}]
         set output [expr {$net in $outputs}]
+        set fight [expr {[lsearch -index 1 -exact $bad fight] >= 0}]
         if {[llength $bad] > 0} {
-            set verdict [expr {[llength $driven] > 0 || $output ? "flagged" : "reported"}]
+            set verdict [expr {[llength $driven] > 0 || $output || $fight ? "flagged" : "reported"}]
         } elseif {[llength $off] > 0} {
             set verdict three-state
         } else {

@@ -128,4 +128,8 @@ test bodytie-command-6 {exit 2 when the PININFO leaves a port without a directio
     run [case port_missing]
 } -match glob -result {2 {bodytie: *port_missing.spice: port Y of port_missing has no direction in its PININFO}}
 
+test bodytie-case-3 {the tap's ties do not reach a signal net that shares a name with the tap's well} -body {
+    lindex [verdicts tapless_signal_well tap] 2
+} -result {XMP2 flagged {bulk on well, not on VDD}}
+
 cleanupTests

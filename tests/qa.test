@@ -244,6 +244,43 @@ test fight-1 {a node that one path pulls high and another low is a fight, flagge
     list [node fight Y] [run $qa_script [case fight.spice]]
 } -result {{flagged {{!A&B fight} {A&!B floating}}} {1 {qa fight: 1 nodes, 2 bulks, 1 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}}}
 
+# cases found by probing the reader
+test probe-1 {a resistor from a rail to a net of a channel is a load that stops the run} -body {
+    run $qa_script [case resistor_load.spice]
+} -match glob -result {2 {qa: *resistor_load.spice: resistors of resistor_load join n to VDD, a resistive load that switch-level levels cannot judge}}
+
+test probe-2 {a tie that lands on an output or on an inner node stops the run} -body {
+    list [run $qa_script [case tie_on_output.spice]] [run $qa_script [case tie_on_node.spice]]
+} -match glob -result {{2 {qa: *tie_on_output.spice line 6: tie XT1 joins Y, a net of a channel or a gate}} {2 {qa: *tie_on_node.spice line 10: tie XT2 joins n, a net of a channel or a gate}}}
+
+test probe-3 {a conducting device from rail to rail stops the run} -body {
+    run $qa_script [case rail_short.spice]
+} -result {2 {tdrop: XMX of rail_short joins VDD to VSS in A, a short across the rails}}
+
+test probe-4 {a device with m=0 stops the run} -body {
+    run $qa_script [case m_zero.spice]
+} -match glob -result {2 {qa: *m_zero.spice line 4: XMP has m=0, so it stands for no device}}
+
+test probe-5 {inputs that meet through two devices are a fight on the node between, flagged though it drives no gate} -body {
+    list [lindex [node inputs_in_series m] 0] [run $qa_script [case inputs_in_series.spice]]
+} -result {flagged {1 {qa inputs_in_series: 2 nodes, 4 bulks, 1 flagged; 4 MOS, 0 ties, 0 resistors, 0 capacitors}}}
+
+test probe-6 {a stated start on a cell with inputs stops the run} -body {
+    run $qa_script --start s=1 --start sb=0 [case latch_inputs.spice]
+} -result {2 {tdrop: latch_inputs has inputs, and a stated start judges only the power-up state, which would leave every input vector unjudged}}
+
+test probe-7 {a PMOS that pulls up against an NMOS diode is a fight, and the diode alone leaves a weak low} -body {
+    node diode_load n
+} -result {flagged {{!A fight} {A {weak low}}}}
+
+test probe-8 {a PARAMS: list on the .subckt line and a comment inside a continued line are read as ngspice reads them} -body {
+    list [run $qa_script [case params_line.spice]] [run $qa_script [case comment_continuation.spice]]
+} -result {{0 {qa params_line: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}} {0 {qa comment_continuation: 1 nodes, 2 bulks, 0 flagged; 2 MOS, 0 ties, 0 resistors, 0 capacitors}}}
+
+test probe-9 {a second definition of the cell stops the run} -body {
+    run $qa_script [case second_definition.spice]
+} -match glob -result {2 {qa: *second_definition.spice line 7: a second definition of second_definition}}
+
 # three-state outputs and the kit's netlists
 test kit-1 {the kit's three-state buffer passes with Z off by design where TE_B holds} -body {
     set result [run $qa_script --cell sg13g2_ebufn_2 --liberty $kit_liberty $kit_cdl]

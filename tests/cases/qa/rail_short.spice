@@ -1,0 +1,7 @@
+* written here as a test case: an inverter and an NMOS on A from VDD to VSS
+.subckt rail_short A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMX VDD A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
