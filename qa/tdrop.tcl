@@ -37,8 +37,7 @@ proc tdrop::label {vector} {
 # conducts, because the fight is its own current.
 proc tdrop::conducts {device values} {
     set gate [lindex [dict get $values [dict get $device gate]] 0]
-    if {$gate eq "X" && [lindex [dict get $values [dict get $device gate]] 1] eq "fight"
-            && [dict get $device gate] in [list [dict get $device drain] [dict get $device source]]} {
+    if {$gate eq "X" && [lindex [dict get $values [dict get $device gate]] 1] eq "fight" && [tdrop::is_diode $device]} {
         return on
     }
     if {$gate ni {0 1}} {
@@ -48,6 +47,28 @@ proc tdrop::conducts {device values} {
         return [expr {$gate == 1 ? "on" : "off"}]
     }
     return [expr {$gate == 0 ? "on" : "off"}]
+}
+
+# a device whose gate is tied to its drain or source
+proc tdrop::is_diode {device} {
+    set gate [dict get $device gate]
+    return [expr {$gate in [list [dict get $device drain] [dict get $device source]]
+        && [dict get $device drain] ne [dict get $device source]}]
+}
+
+# the channel of every device from each of its ends as {other type state}, diodes left out on request
+proc tdrop::channels {cell values {diodes 1}} {
+    set channels {}
+    foreach device [dict get $cell devices] {
+        if {!$diodes && [tdrop::is_diode $device]} {
+            continue
+        }
+        set state [tdrop::conducts $device $values]
+        set type [dict get $device type]
+        dict lappend channels [dict get $device drain] [list [dict get $device source] $type $state]
+        dict lappend channels [dict get $device source] [list [dict get $device drain] $type $state]
+    }
+    return $channels
 }
 
 # the fixed nodes that a node reaches through the channels that the filter lets through, walking
@@ -121,26 +142,18 @@ proc tdrop::settle {cell vector start} {
             dict set values $net [expr {[dict exists $start $net] ? [list [dict get $start $net] weak] : {Z weak}}]
         }
     }
+    set diodes {}
+    foreach device [dict get $cell devices] {
+        if {[tdrop::is_diode $device]} {
+            set gate [dict get $device gate]
+            set other [expr {$gate eq [dict get $device drain] ? [dict get $device source] : [dict get $device drain]}]
+            dict lappend diodes $gate [list $other [dict get $device type]]
+        }
+    }
     set limit [expr {4 * ([dict size $free] + 2)}]
     for {set round 0} {$round < $limit} {incr round} {
-        set channels {}
-        set plain {}
-        set diodes {}
-        foreach device [dict get $cell devices] {
-            set state [tdrop::conducts $device $values]
-            set drain [dict get $device drain]
-            set source [dict get $device source]
-            set gate [dict get $device gate]
-            set type [dict get $device type]
-            dict lappend channels $drain [list $source $type $state]
-            dict lappend channels $source [list $drain $type $state]
-            if {$gate in [list $drain $source] && $drain ne $source} {
-                dict lappend diodes $gate [list [expr {$gate eq $drain ? $source : $drain}] $type]
-                continue
-            }
-            dict lappend plain $drain [list $source $type $state]
-            dict lappend plain $source [list $drain $type $state]
-        }
+        set channels [tdrop::channels $cell $values]
+        set plain [tdrop::channels $cell $values 0]
         set next $values
         foreach net [dict keys $free] {
             set driven [tdrop::reach $net $free $channels tdrop::any_on]
@@ -291,20 +304,17 @@ proc tdrop::rename_pins {tree inputs text} {
 # shows.
 proc tdrop::check_paths {cell vector values inputs} {
     set supplies [netlist::supplies $cell]
+    set channels [tdrop::channels $cell $values]
     set free {}
-    set channels {}
     foreach device [dict get $cell devices] {
-        set state [tdrop::conducts $device $values]
         set drain [dict get $device drain]
         set source [dict get $device source]
-        dict lappend channels $drain [list $source [dict get $device type] $state]
-        dict lappend channels $source [list $drain [dict get $device type] $state]
         foreach net [list $drain $source] {
             if {![dict exists $supplies $net] && $net ni $inputs} {
                 dict set free $net 1
             }
         }
-        if {$state ne "on"} {
+        if {[tdrop::conducts $device $values] ne "on"} {
             continue
         }
         if {[dict exists $supplies $drain] && [dict exists $supplies $source]
