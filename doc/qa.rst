@@ -237,7 +237,8 @@ The runner is called as follows::
      - cell mode: the LEF whose SIZE the boundary must equal, required
    * - ``--schematic FILE``
      - cell mode: the schematic netlist whose signal ports must have labels,
-       required
+       required, read by the netlist checks' reader (section Reading a
+       netlist), so a netlist that the reader refuses stops the deck too
    * - ``--tap CELL``
      - the tap cell, whose pSD island and ntap opening are exceptions
    * - ``--cells NAMES``

@@ -73,9 +73,9 @@ test qa-cell-input-1 {a missing GDS is refused} -body {
     verdict {*}[library crow8_inv_1 --gds [file join $scratch absent.gds] --cell crow8_inv_1]
 } -result {2 {qa-cell crow8_inv_1: netlist checks passed, template deck refused: REFUSED}}
 
-test qa-cell-input-2 {a garbled netlist is refused though its layout passes} -body {
+test qa-cell-input-2 {a garbled netlist is refused by the netlist checks and by the deck, which reads its ports} -body {
     verdict {*}[library crow8_inv_1 --netlist [file join $cases crow8_inv_1.spice]]
-} -result {2 {qa-cell crow8_inv_1: netlist checks refused, template deck passed: REFUSED}}
+} -result {2 {qa-cell crow8_inv_1: netlist checks refused, template deck refused: REFUSED}}
 
 test qa-cell-input-3 {a run without --lef is refused} -body {
     lassign [run --netlist [file join $root build netlist crow8_inv_1.spice] --gds [file join $root build gds crow8_inv_1.gds]] code output

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root flow template.tcl]
+source [file join $root qa netlist.tcl]
 
 namespace eval deck {
     variable root $::root
@@ -129,21 +130,14 @@ proc deck::lef_size {path name} {
     return [list $width $height]
 }
 
-# the signal ports of a cell's schematic netlist, whose names SPICE reads without case
+# the signal ports of a cell's schematic netlist, read by the netlist checks' own reader
 proc deck::signal_ports {path name} {
-    if {[catch {open $path r} channel]} {
-        refuse "$path: cannot read"
+    try {
+        set cell [netlist::read $path $name]
+    } trap {NETLIST} {message} {
+        refuse $message
     }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            return [lsearch -all -inline -not -nocase -regexp [lrange $words 2 end] {^(VDD|VSS)$}]
-        }
-    }
-    refuse "$path: no subcircuit $name"
+    return [lmap port [dict get $cell ports] {expr {[netlist::is_rail $port] ? [continue] : $port}}]
 }
 
 proc deck::main {words} {
