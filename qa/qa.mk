@@ -8,7 +8,7 @@ BLOCK_TOP ?=
 
 # node levels under the test current of DR3, for the cells whose pass devices could leave a node weak
 LEVEL_CELLS := crow8_fatg_1 crow8_fa15_1
-LEVEL_SOURCES := qa/levels.tcl $(wildcard char/*.tcl)
+LEVEL_SOURCES := qa/levels.tcl $(CHAR_SOURCES)
 
 define levels_rule
 build/qa/levels/$(1)_$(2).txt: build/extracted/$(1).spice $(LEVEL_SOURCES)
