@@ -93,7 +93,7 @@ CARRY_CORNERS_fa15 := slow_1p08V_125C typ_1p20V_25C
 CARRY_RESULTS := $(foreach adder,$(CARRY_ADDERS),$(foreach corner,$(CARRY_CORNERS_$(adder)),build/block/carry_path/$(adder)_$(corner).dict))
 
 define carry_rule
-build/block/carry_path/$(1)_$(2).dict: build/block/6_final.odb flow/carry_path.tcl $(wildcard char/*.tcl) lib/crow8_$(2).lib \
+build/block/carry_path/$(1)_$(2).dict: build/block/6_final.odb flow/carry_path.tcl $(CHAR_SOURCES) lib/crow8_$(2).lib \
 		$(TIMED_CELLS:%=build/extracted/%.spice)
 	$(TCLSH) flow/carry_path.tcl run --adder $(1) $(CARRY_PORTS_$(1)) --corner $(2) --kit $(KIT) \
 		--cells build/extracted --results $(BLOCK_RESULTS) --liberty lib/crow8_$(2).lib \
@@ -101,9 +101,26 @@ build/block/carry_path/$(1)_$(2).dict: build/block/6_final.odb flow/carry_path.t
 endef
 $(foreach adder,$(CARRY_ADDERS),$(foreach corner,$(CARRY_CORNERS_$(adder)),$(eval $(call carry_rule,$(adder),$(corner)))))
 
-reports/block.md: build/block/6_final.odb flow/block_report.tcl flow/carry_path.tcl $(CARRY_RESULTS)
+# where OpenSTA's delay of a carry path through transmission gates departs from ngspice: CI's
+# capacitance in the path's state against the load on CO, and CO's slew from the CI arc alone
+SHARE_ADDERS := fatg fa15
+SHARE_CELL_fatg := crow8_fatg_1
+SHARE_CELL_fa15 := crow8_fa15_1
+CARRY_SHARES := $(foreach adder,$(SHARE_ADDERS),$(foreach corner,$(CARRY_CORNERS_$(adder)),build/block/carry_share/$(adder)_$(corner).dict))
+
+define share_rule
+build/block/carry_share/$(1)_$(2).dict: build/block/carry_path/$(1)_$(2).dict flow/carry_share.tcl flow/carry_path.tcl \
+		build/char/$(2)/$(SHARE_CELL_$(1))/through_CO/result.dict lib/crow8_$(2).lib
+	$(TCLSH) flow/carry_share.tcl --adder $(1) $(CARRY_PORTS_$(1)) --corner $(2) --results $(BLOCK_RESULTS) \
+		--liberty lib/crow8_$(2).lib --through build/char/$(2)/$(SHARE_CELL_$(1))/through_CO/result.dict \
+		--run build/block/carry_path/$(1)_$(2).dict --folder build/block/carry_share/$(1)_$(2) --out $$@
+endef
+$(foreach adder,$(SHARE_ADDERS),$(foreach corner,$(CARRY_CORNERS_$(adder)),$(eval $(call share_rule,$(adder),$(corner)))))
+
+reports/block.md: build/block/6_final.odb flow/block_report.tcl flow/carry_path.tcl $(CARRY_RESULTS) $(CARRY_SHARES)
 	ODB=build/block/6_final.odb FLOW_RESULTS=$(BLOCK_RESULTS) FLOW_LOGS=$(BLOCK_LOGS) \
-	FLOW_VARIANT=$(BLOCK_VARIANT) LIBERTY=lib/crow8_slow_1p08V_125C.lib CARRY_PATHS="$(CARRY_RESULTS)" OUT=$@ \
+	FLOW_VARIANT=$(BLOCK_VARIANT) LIBERTY=lib/crow8_slow_1p08V_125C.lib CARRY_PATHS="$(CARRY_RESULTS)" \
+	CARRY_SHARES="$(CARRY_SHARES)" OUT=$@ \
 	openroad -no_init -no_splash -exit flow/block_report.tcl > build/block/block_report.log 2>&1 \
 	  || { cat build/block/block_report.log >&2; exit 1; }
 

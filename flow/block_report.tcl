@@ -16,14 +16,15 @@ proc microns {value} {
   return [format %.2f $value]
 }
 
-foreach name {ODB FLOW_RESULTS FLOW_LOGS FLOW_VARIANT LIBERTY CARRY_PATHS OUT} {
+foreach name {ODB FLOW_RESULTS FLOW_LOGS FLOW_VARIANT LIBERTY CARRY_PATHS CARRY_SHARES OUT} {
   if {![info exists ::env($name)]} {
     fail "$name is not set; run it as make block-report"
   }
 }
 
-# the carry paths in ngspice, each run's result written by flow/carry_path.tcl
-source [file join [file dirname [file normalize [info script]]] carry_path.tcl]
+# the carry paths in ngspice, each run's result written by flow/carry_path.tcl, and the parts of the
+# fa15 miss from flow/carry_share.tcl
+source [file join [file dirname [file normalize [info script]]] carry_share.tcl]
 if {[llength $::env(CARRY_PATHS)] == 0} {
   fail "CARRY_PATHS names no carry path result"
 }
@@ -33,6 +34,16 @@ foreach path $::env(CARRY_PATHS) {
     fail $result
   }
   lappend carry_results $result
+}
+if {[llength $::env(CARRY_SHARES)] == 0} {
+  fail "CARRY_SHARES names no carry share result"
+}
+set carry_shares {}
+foreach path $::env(CARRY_SHARES) {
+  if {[catch {share::read_result $path} result]} {
+    fail $result
+  }
+  lappend carry_shares $result
 }
 
 # routed database, timed at the slow corner
@@ -348,6 +359,23 @@ if {[llength $carry_misses] > 0} {
   lappend lines "Misses ([llength $carry_misses] of [expr {2 * [llength $carry_results]}] comparisons): [join $carry_misses {; }]."
 } else {
   lappend lines "No comparison misses: all [expr {2 * [llength $carry_results]}] are within [format %g $carry::bar]%."
+}
+lappend lines ""
+
+lappend lines "### Parts of the transmission-gate carry misses"
+lappend lines ""
+lappend lines "For crow8_fatg_1 and crow8_fa15_1, OpenSTA timed the span from the first CI to the last CO three times (flow/carry_share.tcl): with the Liberty files as they are, with the capacitance of CI set to its value in the path's state (A = 1, B = 0) against the mean load on CO, taken from the characteriser's through run, and with that capacitance and the arcs from A and B to CO of the four bits disabled. OpenSTA gives each CO the greatest slew of the arcs into it, those from A and B too, which the case analysis holds constant. Each share is the change in delay over the difference from ngspice on the same span."
+lappend lines ""
+lappend lines "| Adder | Corner | CI edge | CI in Liberty (fF) | CI in the state (fF) | OpenSTA (ns) | with CI in the state (ns) | and CO's slew from CI alone (ns) | ngspice (ns) | Share of CI's capacitance | Share of CO's slew | CO slews in OpenSTA; from CI alone (ps) |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+foreach share $carry_shares {
+  foreach edge {rise fall} {
+    set facts [dict get $share edges $edge]
+    set liberty_ci [dict get $share liberty_ci_$edge]
+    set slews [lmap slew [dict get $facts co_slews] {format %.0f [expr {$slew * 1e12}]}]
+    set own [lmap slew [dict get $facts co_slews_ci] {format %.0f [expr {$slew * 1e12}]}]
+    lappend lines "| [dict get $share adder] | [dict get $share corner] | [expr {$edge eq "rise" ? "rising" : "falling"}] | [format %.2f [expr {$liberty_ci * 1e15}]] | [format %.2f [expr {[dict get $share state_ci $edge] * 1e15}]] (on [format %.2f [expr {[dict get $share mean_load] * 1e15}]] fF) | [format %.3f [expr {[dict get $facts sta] * 1e9}]] | [format %.3f [expr {[dict get $facts sta_state] * 1e9}]] | [format %.3f [expr {[dict get $facts sta_arcs] * 1e9}]] | [format %.3f [expr {[dict get $facts ngspice] * 1e9}]] | [share::percent [dict get $facts share]] | [share::percent [dict get $facts share_slew]] | [join $slews {, }]; [join $own {, }] |"
+  }
 }
 lappend lines ""
 lappend lines "## Outputs driven through a channel"

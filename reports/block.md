@@ -49,6 +49,21 @@ flow/carry_path.tcl simulates one routed carry path of each adder in ngspice, fr
 
 Misses (6 of 10 comparisons): fatg at slow_1p08V_125C, rising carry-in (+13.4%); fatg at typ_1p20V_25C, rising carry-in (+11.9%); fa15 at slow_1p08V_125C, rising carry-in (+35.8%); fa15 at slow_1p08V_125C, falling carry-in (+19.3%); fa15 at typ_1p20V_25C, rising carry-in (+41.6%); fa15 at typ_1p20V_25C, falling carry-in (+15.5%).
 
+### Parts of the transmission-gate carry misses
+
+For crow8_fatg_1 and crow8_fa15_1, OpenSTA timed the span from the first CI to the last CO three times (flow/carry_share.tcl): with the Liberty files as they are, with the capacitance of CI set to its value in the path's state (A = 1, B = 0) against the mean load on CO, taken from the characteriser's through run, and with that capacitance and the arcs from A and B to CO of the four bits disabled. OpenSTA gives each CO the greatest slew of the arcs into it, those from A and B too, which the case analysis holds constant. Each share is the change in delay over the difference from ngspice on the same span.
+
+| Adder | Corner | CI edge | CI in Liberty (fF) | CI in the state (fF) | OpenSTA (ns) | with CI in the state (ns) | and CO's slew from CI alone (ns) | ngspice (ns) | Share of CI's capacitance | Share of CO's slew | CO slews in OpenSTA; from CI alone (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fatg | slow_1p08V_125C | rising | 18.38 | 21.18 (on 3.31 fF) | 0.908 | 0.961 | 0.889 | 0.793 | -46% | 63% | 250, 251, 252, 249; 168, 166, 166, 168 |
+| fatg | slow_1p08V_125C | falling | 18.38 | 21.19 (on 3.31 fF) | 0.768 | 0.823 | 0.823 | 0.733 | -158% | 0% | 123, 124, 125, 122; 133, 132, 131, 133 |
+| fatg | typ_1p20V_25C | rising | 18.43 | 21.32 (on 3.40 fF) | 0.549 | 0.580 | 0.529 | 0.487 | -49% | 81% | 156, 157, 157, 156; 108, 107, 107, 107 |
+| fatg | typ_1p20V_25C | falling | 18.43 | 21.32 (on 3.40 fF) | 0.452 | 0.482 | 0.482 | 0.443 | -379% | 0% | 73, 73, 73, 72; 79, 79, 79, 79 |
+| fa15 | slow_1p08V_125C | rising | 14.39 | 10.44 (on 3.44 fF) | 0.830 | 0.756 | 0.620 | 0.597 | 32% | 58% | 237, 238, 241, 238; 102, 105, 105, 103 |
+| fa15 | slow_1p08V_125C | falling | 7.47 | 10.41 (on 3.44 fF) | 0.699 | 0.748 | 0.593 | 0.565 | -37% | 116% | 233, 234, 237, 236; 82, 84, 85, 83 |
+| fa15 | typ_1p20V_25C | rising | 16.37 | 10.45 (on 3.53 fF) | 0.528 | 0.467 | 0.376 | 0.366 | 38% | 56% | 149, 150, 152, 149; 64, 66, 67, 65 |
+| fa15 | typ_1p20V_25C | falling | 7.44 | 10.47 (on 3.53 fF) | 0.409 | 0.441 | 0.362 | 0.344 | -48% | 121% | 122, 122, 124, 123; 48, 49, 49, 48 |
+
 ## Outputs driven through a channel
 
 The CO of crow8_fatg_1 and of crow8_fa15_1 is driven only through a transmission gate, and its max_capacitance is the load up to which the capacitance of its through inputs stays within signoff's bar. The load is the wire and the pins on the net, as OpenSTA reads it at the slow corner.
