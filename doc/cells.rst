@@ -1469,55 +1469,133 @@ and xn, not from CI, and the sum leaves it out.
 Sizes
 ~~~~~
 
-Every NMOS is 0.74 um and every PMOS 1.12 um wide, one finger of
-crow8_inv_1. A sizing run on the extracted netlist of the finished layout
-scaled the widths of one group of devices in
-build/extracted/crow8_fa15_1.spice (diffusion areas with them, wiring
-unchanged). It loaded S and CO each with one 0.74/1.12 um inverter and 2 fF,
-stepped every input from every state with a 50 ps ramp from an operating
-point, and took the worst delay from the input's 50% point to the output's
-last 50% crossing. As for the other adders, the run's script was not kept in
-the project.
+Every NMOS is 0.74 um and every PMOS 1.12 um wide, one finger each, so
+each PMOS fills the row's PMOS gate window and a wider one takes a second
+finger.
 
-.. list-table:: Sizing run of crow8_fa15_1, worst delay over all single-input edges (ns)
+``make fa15-sizing`` runs char/sizing.tcl on build/extracted/crow8_fa15_1.spice
+with the variants of cells/crow8_fa15_1/variants.tcl. A variant gives named
+devices a new width on their extracted lines (diffusion areas and perimeters
+with it, wiring unchanged), moves a channel to another net, or adds a device.
+Every single-input edge of every arc is run at 10 ps and at 500 ps slew into
+0.5 fF, from the operating point of its state and after each of the seven
+other vectors held 2 ns and held signoff's step (5.27 ns at typ_1p20V_25C,
+11.1 ns at slow_1p08V_125C), 1080 edges a corner. char/shoulder.tcl reads
+each output in steps of 1% of VDD from 10% to 90% of its swing. A step
+inside 40% to 60% of VDD that takes more than ten times the fastest step of
+the same edge is a shoulder. The end share is the output's level, as a share
+of its swing, 2 ns after the input's 50% point, the vector of the adder
+bench. The table is from reports/fa15_sizing.md, which
+``make fa15-sizing FA15_SIZING_JOBS=7`` wrote from the extracted cell of
+commit 6248711. Sites of a variant that is not drawn are those of its P row:
+a second finger of MPx and of MPp takes two more gate and two more diffusion
+columns, 1.02 um, which is three more sites on this row.
+
+.. list-table:: Sizing variants of crow8_fa15_1, from ``make fa15-sizing``
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 34 8 9 15 14 20
 
-   * - Widths
-     - S, typ
-     - S, slow
-     - CO, typ
-     - CO, slow
-   * - all at 0.74 and 1.12 um (chosen)
-     - 0.730
-     - 1.552
-     - 0.448
-     - 0.870
-   * - MPx and MPp at 2.24 um
-     - 0.529
-     - 1.127
-     - 0.328
-     - 0.631
-   * - MPs at 2.24 um and MNs at 1.48 um
-     - 0.690
-     - 1.446
-     - 0.559
-     - 1.128
-   * - all four widened
-     - 0.534
-     - 1.037
-     - 0.396
-     - 0.786
+   * - Variant
+     - Devices
+     - Sites
+     - Shoulders, typ and slow (of 1080)
+     - Least end share, slow
+     - Widest delay spread over starts, typ and slow (ps)
+   * - as drawn (kept)
+     - 15
+     - 14
+     - 27, 26
+     - 0.586
+     - 667, 1489
+   * - MPx and MPp at 1.96 um, two fingers
+     - 15
+     - 17
+     - 42, 27
+     - 0.958
+     - 553, 1204
+   * - MPx and MPp at 2.24 um, two fingers
+     - 15
+     - 17
+     - 42, 42
+     - 0.973
+     - 531, 1147
+   * - MPx at 2.24 um, two fingers
+     - 15
+     - 16
+     - 43, 41
+     - 0.912
+     - 582, 1276
+   * - MNi at 1.0 um, MPi at 0.56 um
+     - 15
+     - 14
+     - 27, 22
+     - 0.064
+     - 610, 1371
+   * - MNo at 0.5 um
+     - 15
+     - 14
+     - 28, 26
+     - 0.823
+     - 632, 1396
+   * - MNc2 at 0.4 um
+     - 15
+     - 14
+     - 43, 23
+     - 0.590
+     - 668, 1490
+   * - MNp added: NMOS from X to A, gate bn
+     - 16
+     - not drawn
+     - 15, 30
+     - 0.981
+     - 127, 323
+   * - CO from the rails when X = 0: MNc2 to VSS through MNk, MPc2 to VDD through MPg, gates bn
+     - 17
+     - not drawn
+     - 1, 0
+     - 0.606
+     - 667, 1488
+   * - both changes above
+     - 18
+     - not drawn
+     - 12, 0
+     - 0.981
+     - 127, 323
 
-The worst sum edge is CI rising with A = B = 0 at both corners. X then holds
-a weak low through MPx and MPp, and MNs dumps the charge of sn onto X, which
-the two PMOS pull down only slowly, so S rises late. Two PMOS of 2.24 um
-that pull X low gain 27% at the slow corner. Widening the GDI pair on CI
-as well gains another 8% on S but loads X with the larger MNs, which slows
-CO. The widths were kept at one finger because a 2.24 um PMOS takes two
-fingers on this row, which costs two gate and two diffusion columns, about
-two sites, and the small cell is the point of this adder. A faster drive with
-MPx and MPp in two fingers is the first variant to add.
+Every shoulder of the drawn cell is on CO when A rises with !B&CI, at both
+corners and in most of the 15 starts. X starts from its weak low and rises
+only once A passes a PMOS threshold, so MPc2 stays off, and CO follows A
+through MNc2 alone. CO then stops a threshold below VDD, 0.48 to 0.64 V at
+slow_1p08V_125C and 0.59 to 0.71 V at typ_1p20V_25C, until xn falls and MPc1
+passes CI. That level lies on the 50% line at both corners, so the crossing
+hangs on how far X and xn had come. No width moves it out of the band: the
+seven variants that keep 15 devices have 22 to 43 shoulders at each corner.
+
+What the sites would buy is the end of S at slow_1p08V_125C. MPx and MPp in
+two fingers, three sites more, bring the least end share from 0.586 to 0.958
+or 0.973, and narrow the widest spread at slow from 1489 ps to 1204 and
+1147 ps. The shoulders stay, and the cell would be 17 sites, the width of
+crow8_fatg_1, whose nodes are all strong. A second finger on MPx alone, two
+sites more, brings the share to 0.912. Narrower devices cost no site but help
+nothing: MNi at 1.0 um with MPi at 0.56 um leaves CO or S without a 50% crossing in
+27 edges at slow, and MNo at 0.5 um leaves S unsettled in 10. The cell
+therefore keeps the paper's 15 devices at 14 sites, the least area of the
+adders, and its misses stand in signoff/pending.
+
+The variants that are not drawn show what a faster cell would take. An NMOS
+from X to A gated by bn (MNp) restores the low of X, so S settles (0.981) and
+the widest spread falls to 127 ps at typ_1p20V_25C and 323 ps at
+slow_1p08V_125C, but CO still follows A through MNc2 (30 shoulders at slow).
+Driving CO from the rails when X = 0, through MNk to VSS and MPg to VDD both
+gated by bn instead of passing A, removes every shoulder at slow and leaves
+one at typ_1p20V_25C, on CO rising from B at 0.714 V. With MNp as well, the
+edges at typ_1p20V_25C gain a shoulder where CO follows X through MNc1 before
+xn opens MPc1 (12 edges, the largest step at 0.498 V). These are starting points for the
+full-swing variant, which is a separate cell.
+
+The slowest start of CO rising from A when !B&CI at slow_1p08V_125C, 500 ps
+and 0.5 fF, is 254.7 ps after A&!B&!CI held 2 ns in this run, and the
+characteriser's table gives 257.3 ps at that point, 1% apart.
 
 Layout
 ~~~~~~

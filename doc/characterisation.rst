@@ -398,6 +398,33 @@ loads. S came within 2% of its rail at most 2.92 ns after the ramp at
 char/cells.tcl holds ``settle {3.0e-9 62e3}`` (3.03 ns and 6.72 ns at those
 loads). Every run of the cell checks its own end against the 2% rule.
 
+Starts that signoff takes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check, as read in its source (signoff/rig.py and
+signoff/checks/arcs.py), runs each table point from the operating point of
+the first vector of an input path that reaches the arc's side state, and
+holds each vector of the path one step before the edge. Before it fails a
+point, it runs up to six other ways to the same vector. The step is the
+greatest of four times the delay plus five times the transition over the
+cell's arcs in the Liberty tables, 5.27 ns at typ_1p20V_25C and 11.1 ns at
+slow_1p08V_125C at 0.5 fF for crow8_fa15_1. The characteriser keeps the
+slowest of the operating point and all seven preceding vectors, each held
+2 ns.
+
+For crow8_fa15_1 the slowest preceding vector is mostly !A&!B&!CI or
+A&B&CI, after which X or sn is farthest from its level. In
+``signoff run signoff/crow8.toml --only arcs``, 41 delay and slew items of
+the cell lie 5% to 165% above signoff's runs, in eight arcs. The table keeps
+the slower figure, because a block can hold either vector for 2 ns before the
+edge. signoff/pending lists the eight arcs, each with its operating-point
+start, the slowest start after a vector held one step and the slowest after
+2 ns, from ``make fa15-sizing`` (Cells chapter, crow8_fa15_1, Sizes). The
+largest, CO rising from A when !B&CI at slow_1p08V_125C, 500 ps and 0.5 fF,
+takes 74 ps from the operating point, at most 97 ps after a vector held one
+step and 255 ps after A&!B&!CI held 2 ns, and CO has a shoulder inside 40% to
+60% of VDD in 13 of its 15 starts.
+
 Leakage
 -------
 

@@ -437,8 +437,8 @@ Cases from the check of the adder results
 
 The cases below come from *Design review of the crow8 plan*, section Check of
 the adder results, whose reader ran ngspice on the extracted cells and read
-signoff's source. Each stands in signoff/pending as plan:review:KEY until the
-cell is resized and the rows are restated.
+signoff's source. fa15_shoulder stands in signoff/pending as
+plan:review:fa15_shoulder with what was measured.
 
 .. list-table:: Cases from the check of the adder results
    :header-rows: 1
@@ -459,8 +459,10 @@ cell is resized and the rows are restated.
      - high
      - MPx and MPp widened until no output has a shoulder within 10% of
        VDD of the 50% line, and the arcs row restated or removed.
-     - Not built yet. The row crow8:arcs:crow8_fa15_1/* still gives the
-       reason written before this finding.
+     - Not met (RUN10). No variant of ``make fa15-sizing`` removes the
+       shoulder, so the cell keeps its 14 sites. The arcs rows in
+       signoff/pending now name each missed arc with its starts, and the
+       settled row its level.
    * - carry_cap_share
      - The carry-path rows say that most of the miss is CI's Liberty
        capacitance, where an OpenSTA model gives about 60% of the rising
@@ -469,7 +471,8 @@ cell is resized and the rows are restated.
      - medium
      - The rows state the measured share and the slew, measured again after
        the resize.
-     - Not built yet.
+     - Built, on the cell as drawn (RUN11). flow/carry_share.tcl times
+       the span again in OpenSTA, and reports/block.md gives the shares.
 
 Cases from the handed netlists
 ------------------------------
@@ -573,8 +576,9 @@ Findings of the project's own runs
      - signoff's specification rows on a cell's height read the bounding box
        of every drawn layer, 3.81 um for each row cell, because the rails are
        centred on the row edges and the NWell band runs 0.31 um past the top
-       edge. The outline, which signoff's own lef check and area figure use,
-       is 3.36 um.
+       edge. The spec check would read a row's area and width from the same
+       box. The outline, which only signoff's lvs area figure and lef check
+       use, is 3.36 um.
      - medium
      - None in the design, which keeps the template. The rows stay open in
        signoff/pending with a reason that begins 'tool:'.
@@ -626,9 +630,9 @@ Findings of the project's own runs
        with a 50% delay of 1715 ps into two crow8_inv_1, and ends the 2 ns
        vector at 0.590 V.
      - medium
-     - None yet. The specification row adders_fa15_1_settled is missed and
-       stands in signoff/pending. A faster variant of the cell, with wider
-       MPx and MPp, would shorten it.
+     - None. The specification row adders_fa15_1_settled is missed and
+       stands in signoff/pending. MPx and MPp in two fingers would settle S
+       but take 17 sites, the width of crow8_fatg_1 (RUN10).
      - signoff's spec check on the adder bench, and reports/adders.md.
    * - RUN8
      - The first run of the template deck's cell rules flagged pin_off_track
@@ -660,3 +664,38 @@ Findings of the project's own runs
        wherever it is, the diode's fight), or is read as ngspice reads it.
      - probe-1 to probe-9 in tests/qa.test and bodytie-case-3 in
        tests/bodytie.test.
+   * - RUN10
+     - ``make fa15-sizing`` ran ten variants of crow8_fa15_1 on its
+       extracted netlist at both corners, every edge from its operating
+       point and after every other vector held 2 ns and held signoff's step.
+       Every variant that keeps 15 devices has 22 to 43 edges with a
+       shoulder inside 40% to 60% of VDD, all on CO rising from A when
+       !B&CI, where CO follows A through MNc2 alone up to a threshold below
+       VDD (0.48 to 0.64 V at slow_1p08V_125C). MPx and MPp in two fingers
+       settle S at slow (least end share 0.586 drawn, 0.958 at 1.96 um) but
+       take 17 sites, the width of crow8_fatg_1.
+     - high
+     - None in the drawn cell, which keeps 14 sites and the paper's
+       15 devices. The shoulder, the settled row and the eight arcs stand
+       in signoff/pending with their measured starts. Driving CO from the
+       rails when X = 0 (17 devices) removes the shoulder at slow, which the
+       full-swing variant can start from.
+     - reports/fa15_sizing.md from ``make fa15-sizing``, tests/shoulder.test
+       for the reader, and signoff's arcs and spec checks.
+   * - RUN11
+     - In the routed block, OpenSTA gives each CO of crow8_fatg_1 and
+       crow8_fa15_1 the greatest slew of the arcs into it, those from A and
+       B too, which the case analysis holds constant. At slow_1p08V_125C the
+       CO slews are 233 to 252 ps, against 82 to 168 ps from the CI arc
+       alone, and the buffer after each CO is timed with the larger slew.
+       On the rising fa15 carry, CI's Liberty capacitance (14.39 fF against
+       10.44 fF in the path's state, CO's load included) explains 32% of
+       the difference from ngspice and CO's slew 58%. On the falling fa15
+       carry and on fatg, CI's capacitance in the state is larger than the
+       Liberty figure, so it widens the difference instead.
+     - medium
+     - None in the cells yet. The carry-path rows in signoff/pending state
+       the measured shares.
+     - flow/carry_share.tcl in ``make block-report``, reports/block.md
+       section Parts of the transmission-gate carry misses, and
+       tests/carry_share.test.
