@@ -23,28 +23,23 @@ foreach name {ODB FLOW_RESULTS FLOW_LOGS FLOW_VARIANT LIBERTY CARRY_PATHS CARRY_
 }
 
 # the carry paths in ngspice, each run's result written by flow/carry_path.tcl, and the parts of the
-# fa15 miss from flow/carry_share.tcl
+# transmission-gate carry misses from flow/carry_share.tcl
 source [file join [file dirname [file normalize [info script]]] carry_share.tcl]
-if {[llength $::env(CARRY_PATHS)] == 0} {
-  fail "CARRY_PATHS names no carry path result"
-}
-set carry_results {}
-foreach path $::env(CARRY_PATHS) {
-  if {[catch {carry::read_result $path} result]} {
-    fail $result
+proc read_results {variable reader what} {
+  if {[llength $::env($variable)] == 0} {
+    fail "$variable names no $what"
   }
-  lappend carry_results $result
-}
-if {[llength $::env(CARRY_SHARES)] == 0} {
-  fail "CARRY_SHARES names no carry share result"
-}
-set carry_shares {}
-foreach path $::env(CARRY_SHARES) {
-  if {[catch {share::read_result $path} result]} {
-    fail $result
+  set results {}
+  foreach path $::env($variable) {
+    if {[catch {$reader $path} result]} {
+      fail $result
+    }
+    lappend results $result
   }
-  lappend carry_shares $result
+  return $results
 }
+set carry_results [read_results CARRY_PATHS carry::read_result "carry path result"]
+set carry_shares [read_results CARRY_SHARES share::read_result "carry share result"]
 
 # routed database, timed at the slow corner
 read_liberty $::env(LIBERTY)

@@ -1250,27 +1250,33 @@ proc carry::run {options} {
     }
 }
 
-proc carry::read_result {path} {
+# a result dict of one of the carry scripts, with its keys and each edge's keys present
+proc carry::read_checked {path what keys edge_keys} {
     if {![file exists $path]} {
-        carry::fail "missing carry path result $path"
+        carry::fail "missing $what $path"
     }
     set result [carry::read_text $path]
     if {[catch {dict size $result}]} {
-        carry::fail "garbled carry path result $path"
+        carry::fail "garbled $what $path"
     }
-    foreach key {adder corner bits carry_in a_level last edges} {
+    foreach key $keys {
         if {![dict exists $result $key]} {
-            carry::fail "carry path result $path has no $key"
+            carry::fail "$what $path has no $key"
         }
     }
     foreach edge {rise fall} {
-        foreach key {ngspice sta difference miss} {
+        foreach key $edge_keys {
             if {![dict exists $result edges $edge $key]} {
-                carry::fail "carry path result $path has no $key for the $edge edge"
+                carry::fail "$what $path has no $key for the $edge edge"
             }
         }
     }
     return $result
+}
+
+proc carry::read_result {path} {
+    return [carry::read_checked $path "carry path result" {adder corner bits carry_in a_level last edges} \
+        {ngspice sta difference miss}]
 }
 
 # the comparison lines of stored results, and a count of misses

@@ -272,26 +272,8 @@ proc share::liberty_value {path cell pin key} {
 
 # a result of this script, every figure that the block report prints present
 proc share::read_result {path} {
-    if {![file exists $path]} {
-        carry::fail "missing carry share result $path"
-    }
-    set result [carry::read_text $path]
-    if {[catch {dict size $result}]} {
-        carry::fail "garbled carry share result $path"
-    }
-    foreach key {adder corner liberty_ci_rise liberty_ci_fall state_ci mean_load edges} {
-        if {![dict exists $result $key]} {
-            carry::fail "carry share result $path has no $key"
-        }
-    }
-    foreach edge {rise fall} {
-        foreach key {sta sta_state sta_arcs ngspice share share_slew co_slews co_slews_ci} {
-            if {![dict exists $result edges $edge $key]} {
-                carry::fail "carry share result $path has no $key for the $edge edge"
-            }
-        }
-    }
-    return $result
+    return [carry::read_checked $path "carry share result" {adder corner liberty_ci_rise liberty_ci_fall state_ci mean_load edges} \
+        {sta sta_state sta_arcs ngspice share share_slew co_slews co_slews_ci}]
 }
 
 proc share::percent {value} {
