@@ -686,8 +686,9 @@ Findings of the project's own runs
      - In the routed block, OpenSTA gives each CO of crow8_fatg_1 and
        crow8_fa15_1 the greatest slew of the arcs into it, those from A and
        B too, which the case analysis holds constant. At slow_1p08V_125C the
-       CO slews are 233 to 252 ps, against 82 to 168 ps from the CI arc
-       alone, and the buffer after each CO is timed with the larger slew.
+       CO slews of fa15 on both edges and of fatg rising are 233 to 252 ps,
+       against 82 to 168 ps from the CI arc alone, and the buffer after each
+       CO is timed with the larger slew.
        On the rising fa15 carry, CI's Liberty capacitance (14.39 fF against
        10.44 fF in the path's state, CO's load included) explains 32% of
        the difference from ngspice and CO's slew 58%. On the falling fa15
