@@ -150,6 +150,9 @@ delay, power and PDP of them at typ_1p20V_25C: 828.6 ps, 22.09 uW and
 slow_1p08V_125C its S, rising from 000 to 001 after the operating point,
 crosses 50% after 1715 ps and ends the vector at 0.590 V, so the row
 ``adders_fa15_1_settled`` is missed and stands in signoff/pending.
+``make fa15-sizing`` found that MPx and MPp in two fingers settle S at that
+corner but make the cell 17 sites wide, so it was kept at 14 (Cells chapter,
+crow8_fa15_1, Sizes).
 
 The first paper's table 3 at 45 nm and 1 V is printed at the end of the
 report as context only. None of its figures is compared with the SG13G2
