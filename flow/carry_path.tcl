@@ -1160,8 +1160,8 @@ proc carry::line {result edge} {
     return "$text (within [format %g $bar]%)"
 }
 
-proc carry::options {arguments} {
-    set known {adder bits carry-in a b carry-out a-level corner kit cells results liberty folder out}
+# a command line of the carry scripts: every known option once, --a-level 1 unless given
+proc carry::options {arguments {known {adder bits carry-in a b carry-out a-level corner kit cells results liberty folder out}}} {
     set options {a_level 1}
     foreach {key value} $arguments {
         if {![regexp {^--([a-z-]+)$} $key -> name] || $name ni $known} {

@@ -280,25 +280,8 @@ proc share::percent {value} {
     return [expr {$value eq "" ? "-" : [format %.0f%% $value]}]
 }
 
-proc share::options {arguments} {
-    set known {adder bits carry-in a b carry-out corner results liberty through run folder out}
-    set options {a_level 1}
-    foreach {key value} $arguments {
-        if {![regexp {^--([a-z-]+)$} $key -> name] || $name ni $known} {
-            carry::fail "unknown option '$key' (options: --[join $known { --}])"
-        }
-        dict set options [string map {- _} $name] $value
-    }
-    foreach name $known {
-        if {![dict exists $options [string map {- _} $name]]} {
-            carry::fail "option --$name is missing"
-        }
-    }
-    return $options
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {share::run [share::options $argv]} message]} {
+    if {[catch {share::run [carry::options $argv {adder bits carry-in a b carry-out a-level corner results liberty through run folder out}]} message]} {
         puts stderr "carry_share: $message"
         exit 1
     }
