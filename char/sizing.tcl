@@ -31,7 +31,7 @@ proc sizing::key {device} {
 
 # the line of the extracted netlist that is the named schematic device, matched by its model, gate
 # and channel nets
-proc sizing::find {lines drawn named name} {
+proc sizing::find {drawn named name} {
     set wanted [lsearch -inline -index 0 -nocase $named X$name]
     if {$wanted eq ""} {
         error "the schematic has no device $name"
@@ -75,7 +75,7 @@ proc sizing::edit {extracted schematic edits} {
                 lassign $edits -> name width
                 set edits [lrange $edits 3 end]
                 sizing::check_width $name $width
-                set index [sizing::find $lines $drawn $named $name]
+                set index [sizing::find $drawn $named $name]
                 set line [lindex $lines $index]
                 if {![regexp {\mw=([0-9.]+)u} $line -> old]} {
                     error "no width in um on the extracted line of $name: $line"
@@ -100,7 +100,7 @@ proc sizing::edit {extracted schematic edits} {
                 }
                 lassign $edits -> name from to
                 set edits [lrange $edits 4 end]
-                set index [sizing::find $lines $drawn $named $name]
+                set index [sizing::find $drawn $named $name]
                 set words [regexp -all -inline {\S+} [lindex $lines $index]]
                 set moved 0
                 foreach position {1 3} {

@@ -668,7 +668,8 @@ proc carry::liberty_capacitance {path cell pin} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-proc carry::group {text kind name where} {
+# the first and last index in text of the body of a group, its braces included
+proc carry::group_span {text kind name where} {
     if {![regexp -indices "\\m$kind\\s*\\(\\s*\"?[string map {\[ \\\[ \] \\\]} $name]\"?\\s*\\)\\s*\\\{" $text found]} {
         carry::fail "$where has no $kind $name"
     }
@@ -679,12 +680,16 @@ proc carry::group {text kind name where} {
             "\}" {
                 incr depth -1
                 if {$depth == 0} {
-                    return [string range $text [lindex $found 1] $i]
+                    return [list [lindex $found 1] $i]
                 }
             }
         }
     }
     carry::fail "$where: $kind $name is not closed"
+}
+
+proc carry::group {text kind name where} {
+    return [string range $text {*}[carry::group_span $text $kind $name $where]]
 }
 
 # spice node names, lower case and unique

@@ -48,18 +48,10 @@ proc share::between {table load} {
 
 # the Liberty text with the capacitances of one pin of one cell set to new rise and fall values
 proc share::set_capacitance {text cell pin rise fall} {
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        set start [string first "cell (\"$cell\")" $text]
-    }
-    if {$start < 0} {
-        carry::fail "the Liberty file has no cell $cell"
-    }
-    set body [carry::group [string range $text $start end] cell $cell "the Liberty file"]
-    set offset [expr {$start + [string first $body [string range $text $start end]]}]
-    set pin_body [carry::group $body pin $pin "cell $cell"]
-    set pin_offset [expr {$offset + [string first $pin_body $body]}]
-    set changed $pin_body
+    lassign [carry::group_span $text cell $cell "the Liberty file"] cell_first cell_last
+    set body [string range $text $cell_first $cell_last]
+    lassign [carry::group_span $body pin $pin "cell $cell"] first last
+    set changed [string range $body $first $last]
     set count 0
     foreach {key value} [list capacitance [expr {max($rise, $fall)}] rise_capacitance $rise fall_capacitance $fall] {
         set figure [format %.6f [expr {$value * 1e12}]]
@@ -68,7 +60,7 @@ proc share::set_capacitance {text cell pin rise fall} {
     if {$count == 0} {
         carry::fail "cell $cell pin $pin has no capacitance in the Liberty file"
     }
-    return [string replace $text $pin_offset [expr {$pin_offset + [string length $pin_body] - 1}] $changed]
+    return [string replace $text [expr {$cell_first + $first}] [expr {$cell_first + $last}] $changed]
 }
 
 # the arrival, slew and load at each pin of the carry path in OpenSTA, from report_checks

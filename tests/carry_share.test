@@ -43,6 +43,13 @@ test carry_share-4 {only the named pin of the named cell gets the new capacitanc
             [carry::group [carry::group $text cell crow8_fa15_1 test] pin A test]]
 } -result {2 1 1 1}
 
+test carry_share-11 {a pin whose group reads like an earlier pin's is changed, not the earlier pin} -body {
+    set text [carry::read_text [file join $cases twins.lib]]
+    set changed [share::set_capacitance $text crow8_fa15_1 CI 10e-15 11e-15]
+    list [carry::group [carry::group $changed cell crow8_fa15_1 test] pin B test] \
+        [regexp -all {0\.011000} [carry::group [carry::group $changed cell crow8_fa15_1 test] pin CI test]]
+} -result {{{ direction : input ; capacitance : 0.007 ; rise_capacitance : 0.007 ; fall_capacitance : 0.007 ; }} 2}
+
 test carry_share-5 {a cell or pin that the Liberty file lacks fails} -body {
     set text [carry::read_text [file join $cases cell.lib]]
     list [catch {share::set_capacitance $text crow8_fa28_1 CI 1e-15 1e-15}] \
