@@ -635,14 +635,40 @@ DC agreement
 ------------
 
 qa/agreement.tcl proves tdrop's verdicts on the extracted netlist. For every
-library cell, every input vector and both corners, each judged node is loaded
-in turn by the 10 nA test current, towards VSS and then towards VDD, in one
-operating point each. The load fades out within 20 mV past the rail that it
-pulls towards, so that a floating node settles at that rail instead of
-running away. A node is floating when it follows the load to within 10% of
-VDD of both rails, degraded when the load pulls it more than 10% of VDD from
-the rail it sits at unloaded, and full otherwise. A strong tdrop level agrees
-with full, a weak one with degraded, and floating with floating.
+library cell, every input vector and both corners, each judged node is read
+unloaded and then loaded in turn by the 10 nA test current, towards VSS and
+then towards VDD, in one operating point each. The load fades out within
+20 mV past the rail that it pulls towards, so that a floating node settles
+at that rail instead of running away. A node is floating when it follows the
+load to within 10% of VDD of both rails, degraded when the load pulls it more
+than 10% of VDD from the rail it sits at unloaded, and full otherwise. A
+strong tdrop level agrees with full, a weak one with degraded, and floating
+with floating.
+
+The cases of one cell at one corner run in one ngspice process. Its deck
+holds one instance of the extracted cell, with the judged inner nets brought
+out as ports, the supply and input sources, and two behavioural loads on
+every port other than an input or a supply, one towards each rail. The
+current of each load is scaled by the voltage of its own control source,
+which is 0 V except in the case that loads that node in that direction. The
+``.control`` section takes the cases one after another. For each it sets the
+input sources to the case's vector and the case's control source to 1 V with
+``alter``, runs ``op`` and keeps the node's level. The levels are echoed as
+``level INDEX NET VALUE`` lines after the last operating point, because a
+note that ngspice writes to stderr during a later operating point could
+otherwise split a line of stdout. An operating point that fails leaves its
+level empty, and the run stops on that line as on any garbled one. The start
+state of crow8_tie is a ``.nodeset`` of the circuit, which ngspice applies
+at the start of every operating point. Because the loads do not depend on
+the cases, a deck of one case solves the same circuit as the deck of all of
+them.
+
+The deck sets reltol to 1e-5. A case on its own stops iterating as soon as
+it converges, and at the default reltol of 1e-3 the levels of floating and
+weakly held nodes of crow8_fa28_1 came out up to 0.31 mV from those of the
+earlier deck. That deck placed every case as its own subcircuit instance in
+a single operating point (336 instances for crow8_fa28_1), which iterated
+until the last case had converged.
 
 Node names are mapped from the schematic to the extracted netlist by one rule
 (x1/n becomes x1_n, compared without case), and a judged node that the
@@ -651,6 +677,79 @@ simulated, because ngspice would simulate a new node at about 0 V.
 ``make agreement`` runs every cell at both corners and writes reports/qa.md
 with the table and the agreement count. A disagreement is listed in
 signoff/pending as a miss and does not fail CI.
+
+The times below are from ``make -j4 agreement`` on four cores, once on commit
+7a2c9ff, with the single operating point, and once on the change that brought
+the deck of one operating point per case, before it was committed. Each
+cell and corner is one ngspice process on one core. crow8_tap, crow8_fill_1
+and crow8_fill_2 have no judged node and take under 0.05 s. The whole run
+took 17 s with one operating point per case. A second run of the same tree,
+with other jobs on the machine's other cores, took up to a fifth longer
+(16.7 s and 19.3 s for crow8_fa28_1).
+
+.. list-table:: Time of the agreement run per cell and corner
+   :header-rows: 1
+   :widths: 22 22 28 28
+
+   * - Cell
+     - Corner
+     - One operating point (s)
+     - One per case (s)
+   * - crow8_inv_1
+     - typ_1p20V_25C
+     - 0.50
+     - 0.41
+   * - crow8_inv_1
+     - slow_1p08V_125C
+     - 0.61
+     - 0.38
+   * - crow8_buf_1
+     - typ_1p20V_25C
+     - 0.74
+     - 0.38
+   * - crow8_buf_1
+     - slow_1p08V_125C
+     - 0.81
+     - 0.45
+   * - crow8_tie
+     - typ_1p20V_25C
+     - 0.57
+     - 0.37
+   * - crow8_tie
+     - slow_1p08V_125C
+     - 0.58
+     - 0.35
+   * - crow8_fa28_1
+     - typ_1p20V_25C
+     - 249.9
+     - 13.8
+   * - crow8_fa28_1
+     - slow_1p08V_125C
+     - 222.7
+     - 16.7
+   * - crow8_fatg_1
+     - typ_1p20V_25C
+     - 62.8
+     - 2.60
+   * - crow8_fatg_1
+     - slow_1p08V_125C
+     - 69.2
+     - 1.62
+   * - crow8_fa15_1
+     - typ_1p20V_25C
+     - 43.5
+     - 1.73
+   * - crow8_fa15_1
+     - slow_1p08V_125C
+     - 16.5
+     - 1.44
+
+Both runs gave every verdict and count alike, 448 of 448 node levels in
+agreement. Of the 1344 printed levels 1342 are equal. The unloaded level of
+sn in crow8_fa15_1 at typ_1p20V_25C, in the vectors !A&B&CI and A&!B&CI,
+reads 1.04529 V where the single operating point gave 1.04528 V. That case
+run alone with reltol 1e-9 and vntol 1e-12 settles at 1.0452933 V, so the
+earlier figure was the one that its tolerance left short.
 
 Tests of the netlist checks
 ---------------------------
@@ -664,6 +763,17 @@ cell with and without the tap's ties, the listed miss above, the agreement
 reader's 10% line just inside and just past on both rails, the floating case,
 a hierarchical and a misnamed node, and missing, garbled or cut-short inputs,
 which fail with exit 2.
+
+The agreement deck is tested on a written port list for its loads, the
+lines of each case in ``.control``, the start state's ``.nodeset`` and its
+refusals (a case that leaves out an input, an input level other than 0 or 1,
+an unknown load direction, a node that is no output or inner net, a garbled
+case and a net named like the control of a load), and a level that a failed
+operating point left empty fails. agreement-run-1 runs crow8_buf_1 at
+typ_1p20V_25C on its extracted netlist in build/extracted, once with every
+case in one process and once with each case alone in its own, and holds
+all 12 levels equal at five decimals. ``make test`` builds that netlist
+first.
 
 The cases of handed netlists cover each malformed port form (a direction
 missing, a direction for a port that the ``.subckt`` line lacks, an output

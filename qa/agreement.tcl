@@ -68,45 +68,109 @@ proc agreement::read_levels {text cases} {
     return $values
 }
 
+# one instance of the probe, with every case its own operating point in .control; the loads on every
+# port but the inputs and supplies do not depend on the cases, so a deck of one case solves the
+# same circuit as a deck of all
 proc agreement::deck {name probe corner_name kit order cases start} {
     variable test_current
     variable fade
     set corner [char::corner $corner_name]
     set vdd [dict get $corner vdd]
+    set current [char::number $test_current]
     set lines [char::header "$name levels under the test current at $corner_name" $kit $corner $probe]
-    lappend lines ".option klu abstol=1e-12 vntol=1e-6 itl1=1000"
+
+    # reltol is two decades below the default, because a case alone stops iterating once it converges,
+    # and at the default that left floating and weakly held nodes up to 0.3 mV from their level
+    lappend lines ".option klu abstol=1e-12 vntol=1e-6 reltol=1e-5 itl1=1000"
+    lappend lines "xdut [string tolower [join $order { }]] ${name}_probe" "vvdd vdd 0 $vdd" "vvss vss 0 0"
+
+    # every case sets every input, because an input it left out would keep the level of the case before
+    set ports [string tolower $order]
+    set pins [lsort [string tolower [dict keys [lindex $cases 0 0]]]]
+    set nets {}
+    foreach port $ports {
+        if {$port ni [concat $pins vdd vss]} {
+            lappend nets $port
+        }
+    }
     set index 0
     foreach case $cases {
+        if {[llength $case] != 3} {
+            refuse "case $index of $name is not a vector, a node and a load direction: $case"
+        }
         lassign $case vector node direction
-        lappend lines ".subckt case$index" "xdut [string tolower [join $order { }]] ${name}_probe"
-        lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
+        set given [lsort [string tolower [dict keys $vector]]]
+        if {$given ne $pins} {
+            refuse "case $index of $name sets the inputs '[join $given { }]', where case 0 sets '[join $pins { }]'"
+        }
         dict for {pin level} $vector {
-            lappend lines "vpin_[string tolower $pin] [string tolower $pin] 0 [expr {$level * $vdd}]"
+            if {$level ni {0 1}} {
+                refuse "case $index of $name sets $pin to '$level', not 0 or 1"
+            }
         }
-        set net [string tolower $node]
-        switch -- $direction {
-            down { lappend lines "bload $net 0 i = [char::number $test_current] * 0.5 * (1 + tanh(v($net) / $fade))" }
-            up { lappend lines "bload vdd $net i = [char::number $test_current] * 0.5 * (1 - tanh((v($net) - $vdd) / $fade))" }
+        if {[string tolower $node] ni $nets} {
+            refuse "case $index of $name loads $node, which is no output or inner net of ${name}_probe"
         }
-        lappend lines .ends "x$index case$index"
-        dict for {net level} $start {
-            lappend lines ".nodeset v(x$index.[string tolower $net])=[expr {$level * $vdd}]"
+        if {$direction ni {none down up}} {
+            refuse "case $index of $name has the load direction '$direction', not none, down or up"
         }
         incr index
     }
-    lappend lines .control op
+
+    # input sources
+    foreach pin $pins {
+        lappend lines "vpin_$pin $pin 0 0"
+    }
+
+    # test-current loads, off until the script sets their control source to 1
+    foreach net $nets {
+        foreach direction {down up} {
+            if {"load_${direction}_$net" in $ports} {
+                refuse "$name has a net load_${direction}_$net, which the deck keeps for the control of a load"
+            }
+        }
+        lappend lines "vload_down_$net load_down_$net 0 0" "vload_up_$net load_up_$net 0 0"
+        lappend lines "bload_down_$net $net 0 i = v(load_down_$net) * $current * 0.5 * (1 + tanh(v($net) / $fade))"
+        lappend lines "bload_up_$net vdd $net i = v(load_up_$net) * $current * 0.5 * (1 - tanh((v($net) - $vdd) / $fade))"
+    }
+    dict for {net level} $start {
+        lappend lines ".nodeset v([string tolower $net])=[expr {$level * $vdd}]"
+    }
+
+    # the levels are echoed after the last op, because ngspice writes its notes to stderr at once and
+    # its echoes to stdout through a buffer, and a note of a later op could split an echoed line
+    lappend lines .control
     set index 0
     foreach case $cases {
-        lassign $case vector node
-        lappend lines "echo \"level $index $node \$&v(x$index.[string tolower $node])\""
+        lassign $case vector node direction
+        set net [string tolower $node]
+        dict for {pin level} $vector {
+            lappend lines "alter vpin_[string tolower $pin] dc = [expr {$level * $vdd}]"
+        }
+        if {$direction ne "none"} {
+            lappend lines "alter vload_${direction}_$net dc = 1"
+        }
+        lappend lines op "set level$index = \"\$&v($net)\""
+
+        # no plot outlives its case, so an op that fails leaves its level empty, not the one before
+        lappend lines "destroy all"
+        if {$direction ne "none"} {
+            lappend lines "alter vload_${direction}_$net dc = 0"
+        }
+        incr index
+    }
+    set index 0
+    foreach case $cases {
+        lappend lines "echo \"level $index [lindex $case 1] \$level$index\""
         incr index
     }
     lappend lines "echo \"crow8 done\"" quit .endc .end
     return "[join $lines \n]\n"
 }
 
-# every judged node of tdrop in every vector, against ngspice on the extracted netlist
-proc agreement::run {options} {
+# the cases of one cell at one corner: every judged node of tdrop in every vector, unloaded and
+# loaded towards each rail; the probe subcircuit is written to the run folder
+proc agreement::plan {options} {
     set corner_name [dict get $options corner]
     set vdd [dict get [char::corner $corner_name] vdd]
     set kit [char::kit [dict get $options kit]]
@@ -140,39 +204,60 @@ proc agreement::run {options} {
         lappend nodes $node
     }
 
-    set rows {}
-    if {[llength $nodes] > 0} {
-        set inner [lsearch -all -inline -not -nocase -regexp [lsort -unique $nodes] "^([join $ports |])\$"]
-        set handle [open $extracted]
-        set text [read $handle]
-        close $handle
-        set probe_text [levels::probe_netlist $text $name $inner]
-        regsub -all "\\.subckt $name " $probe_text ".subckt ${name}_probe " probe_text
-        set outputs [lsearch -all -inline -not -regexp $ports "^([join [concat $inputs VDD VSS] |])\$"]
-        set order [concat $inputs $outputs $inner VDD VSS]
-        set folder [file normalize [dict get $options folder]]
-        file mkdir $folder
-        set probe [file join $folder probe.spice]
-        set handle [open $probe w]
-        puts $handle [levels::reorder $probe_text ${name}_probe $order]
-        close $handle
+    set folder [file normalize [dict get $options folder]]
+    set plan [dict create name $name corner $corner_name vdd $vdd kit $kit start $start verdicts $verdicts \
+        nodes $nodes folder $folder vectors {} cases {}]
+    if {[llength $nodes] == 0} {
+        return $plan
+    }
+    set inner [lsearch -all -inline -not -nocase -regexp [lsort -unique $nodes] "^([join $ports |])\$"]
+    set handle [open $extracted]
+    set text [read $handle]
+    close $handle
+    set probe_text [levels::probe_netlist $text $name $inner]
+    regsub -all "\\.subckt $name " $probe_text ".subckt ${name}_probe " probe_text
+    set outputs [lsearch -all -inline -not -regexp $ports "^([join [concat $inputs VDD VSS] |])\$"]
+    set order [concat $inputs $outputs $inner VDD VSS]
+    file mkdir $folder
+    set probe [file join $folder probe.spice]
+    set handle [open $probe w]
+    puts $handle [levels::reorder $probe_text ${name}_probe $order]
+    close $handle
 
-        set vectors [expr {[dict size $start] > 0 ? [list {}] : [char::vectors $inputs]}]
-        set cases {}
-        foreach vector $vectors {
-            foreach node $nodes {
-                foreach direction {none down up} {
-                    lappend cases [list $vector $node $direction]
-                }
+    set vectors [expr {[dict size $start] > 0 ? [list {}] : [char::vectors $inputs]}]
+    set cases {}
+    foreach vector $vectors {
+        foreach node $nodes {
+            foreach direction {none down up} {
+                lappend cases [list $vector $node $direction]
             }
         }
-        lassign [char::simulate $folder [agreement::deck $name $probe $corner_name $kit $order $cases $start] $kit] text
+    }
+    dict set plan probe $probe
+    dict set plan order $order
+    dict set plan vectors $vectors
+    dict set plan cases $cases
+    return $plan
+}
+
+# every case of a cell at a corner in one ngspice run, each row judged from its three levels
+proc agreement::run {options} {
+    set plan [agreement::plan $options]
+    set name [dict get $plan name]
+    set corner_name [dict get $plan corner]
+    set vdd [dict get $plan vdd]
+    set kit [dict get $plan kit]
+    set cases [dict get $plan cases]
+    set rows {}
+    if {[llength $cases] > 0} {
+        set deck [agreement::deck $name [dict get $plan probe] $corner_name $kit [dict get $plan order] $cases [dict get $plan start]]
+        lassign [char::simulate [dict get $plan folder] $deck $kit] text
         set values [agreement::read_levels $text [llength $cases]]
 
         set index 0
-        foreach vector $vectors {
+        foreach vector [dict get $plan vectors] {
             set label [tdrop::label $vector]
-            foreach verdict $verdicts node $nodes {
+            foreach verdict [dict get $plan verdicts] node [dict get $plan nodes] {
                 set levels {}
                 foreach direction {none down up} {
                     if {![dict exists $values $index $node]} {

@@ -372,4 +372,99 @@ test agreement-10 {a result file without its header fails} -body {
     agreement::read_result [case result_garbled.out]
 } -returnCodes error -match glob -result {agreement: *result_garbled.out does not begin with the header of a result}
 
+test agreement-11 {a level that a failed op left empty fails} -body {
+    agreement::read_levels [agreement::read_text [case levels_empty.out]] 3
+} -returnCodes error -result {agreement: garbled ngspice line: level 1 n }
+
+# the deck of one operating point per case
+proc deck {cases {order {A Y n1 VDD VSS}} {start {}}} {
+    set text [agreement::deck cell probe.spice typ_1p20V_25C kit $order $cases $start]
+    set lines [split [string trim $text] \n]
+    set first [lsearch $lines {xdut *}]
+    set control [lsearch $lines .control]
+    return [list [lrange $lines $first $control-1] [lrange $lines $control+1 end]]
+}
+
+test agreement-deck-1 {one probe, with a load towards each rail on every port but the inputs and supplies} -body {
+    lindex [deck {{{A 0} Y none}}] 0
+} -result {{xdut a y n1 vdd vss cell_probe} {vvdd vdd 0 1.2} {vvss vss 0 0} {vpin_a a 0 0} {vload_down_y load_down_y 0 0} {vload_up_y load_up_y 0 0} {bload_down_y y 0 i = v(load_down_y) * 1e-08 * 0.5 * (1 + tanh(v(y) / 0.02))} {bload_up_y vdd y i = v(load_up_y) * 1e-08 * 0.5 * (1 - tanh((v(y) - 1.2) / 0.02))} {vload_down_n1 load_down_n1 0 0} {vload_up_n1 load_up_n1 0 0} {bload_down_n1 n1 0 i = v(load_down_n1) * 1e-08 * 0.5 * (1 + tanh(v(n1) / 0.02))} {bload_up_n1 vdd n1 i = v(load_up_n1) * 1e-08 * 0.5 * (1 - tanh((v(n1) - 1.2) / 0.02))}}
+
+test agreement-deck-2 {each case sets the inputs and its own load for its op, and the levels are echoed after the last} -body {
+    lindex [deck {{{A 1} n1 down} {{A 0} Y none}}] 1
+} -result {{alter vpin_a dc = 1.2} {alter vload_down_n1 dc = 1} op {set level0 = "$&v(n1)"} {destroy all} {alter vload_down_n1 dc = 0} {alter vpin_a dc = 0.0} op {set level1 = "$&v(y)"} {destroy all} {echo "level 0 n1 $level0"} {echo "level 1 Y $level1"} {echo "crow8 done"} quit .endc .end}
+
+test agreement-deck-3 {a deck of one case solves the same circuit as the deck of all} -body {
+    expr {[lindex [deck {{{A 1} n1 up}}] 0] eq [lindex [deck {{{A 1} n1 up} {{A 0} Y down} {{A 0} Y none}}] 0]}
+} -result 1
+
+test agreement-deck-4 {the start state is a nodeset of the circuit, which every op starts from} -body {
+    lsearch -all -inline [lindex [deck {{{} HI none} {{} LO up}} {HI LO VDD VSS} {HI 1 LO 0}] 0] .nodeset*
+} -result {{.nodeset v(hi)=1.2} {.nodeset v(lo)=0.0}}
+
+test agreement-deck-5 {a case that leaves out an input fails} -body {
+    deck {{{A 0} Y none} {{} Y down}}
+} -returnCodes error -result {agreement: case 1 of cell sets the inputs '', where case 0 sets 'a'}
+
+test agreement-deck-6 {an input level other than 0 or 1 fails} -body {
+    deck {{{A 0.5} Y none}}
+} -returnCodes error -result {agreement: case 0 of cell sets A to '0.5', not 0 or 1}
+
+test agreement-deck-7 {a load direction other than none, down or up fails} -body {
+    deck {{{A 0} Y sideways}}
+} -returnCodes error -result {agreement: case 0 of cell has the load direction 'sideways', not none, down or up}
+
+test agreement-deck-8 {a node that is no output or inner net of the probe fails} -body {
+    list [catch {deck {{{A 0} A none}}} message] $message [catch {deck {{{A 0} n9 none}}} message] $message
+} -result {1 {agreement: case 0 of cell loads A, which is no output or inner net of cell_probe} 1 {agreement: case 0 of cell loads n9, which is no output or inner net of cell_probe}}
+
+test agreement-deck-9 {a case that is not a vector, a node and a direction fails} -body {
+    deck {{{A 0} Y}}
+} -returnCodes error -result {agreement: case 0 of cell is not a vector, a node and a load direction: {A 0} Y}
+
+test agreement-deck-10 {a net named as the control of a load fails} -body {
+    deck {{{A 0} Y none}} {A Y load_down_y VDD VSS}
+} -returnCodes error -result {agreement: cell has a net load_down_y, which the deck keeps for the control of a load}
+
+# one ngspice run of every case against a run of each case alone, on the netlist that signoff
+# extracted, which make builds before the tests
+set built_schematic [file join $root build netlist crow8_buf_1.spice]
+set built_extracted [file join $root build extracted crow8_buf_1.spice]
+
+test agreement-run-1 {every level of crow8_buf_1 in one run equals the level of its case run alone} -setup {
+    foreach path [list $built_schematic $built_extracted] {
+        if {![file isfile $path]} {
+            error "no $path: make test builds it"
+        }
+    }
+    set options [dict create cell crow8_buf_1 corner typ_1p20V_25C kit [file join $env(PDK_ROOT) ihp-sg13g2] \
+        schematic $built_schematic extracted $built_extracted folder [file join [configure -tmpdir] batched] \
+        out [file join [configure -tmpdir] batched.txt] start ""]
+} -body {
+    agreement::run $options
+    set batched {}
+    foreach row [agreement::read_result [dict get $options out]] {
+        lappend batched {*}[lrange $row 4 6]
+    }
+    set plan [agreement::plan [dict replace $options folder [file join [configure -tmpdir] alone]]]
+    set alone {}
+    set index 0
+    foreach case [dict get $plan cases] {
+        set deck [agreement::deck crow8_buf_1 [dict get $plan probe] typ_1p20V_25C [dict get $plan kit] [dict get $plan order] \
+            [list $case] [dict get $plan start]]
+        lassign [char::simulate [file join [configure -tmpdir] alone case$index] $deck [dict get $plan kit]] text
+        lappend alone [format %.5f [dict get [agreement::read_levels $text 1] 0 [lindex $case 1]]]
+        incr index
+    }
+    set differing {}
+    foreach one $batched other $alone {
+        if {$one ne $other} {
+            lappend differing [list $one $other]
+        }
+    }
+    list [llength $batched] [llength $alone] $differing
+} -cleanup {
+    file delete -force [file join [configure -tmpdir] batched] [file join [configure -tmpdir] batched.txt] \
+        [file join [configure -tmpdir] alone]
+} -output "agreement crow8_buf_1 typ_1p20V_25C: 4 of 4 node levels agree\n" -result {12 12 {}}
+
 cleanupTests

@@ -407,7 +407,7 @@ In all, 448 of 448 node levels agree.
 | crow8_fa15_1 | CO | !A&B&CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
 | crow8_fa15_1 | X | !A&B&CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
 | crow8_fa15_1 | bn | !A&B&CI | typ_1p20V_25C | 0.00000 | -0.00000 | 0.00001 | full | strong | yes |
-| crow8_fa15_1 | sn | !A&B&CI | typ_1p20V_25C | 1.04528 | 0.84083 | 1.23987 | degraded | weak high | yes |
+| crow8_fa15_1 | sn | !A&B&CI | typ_1p20V_25C | 1.04529 | 0.84083 | 1.23987 | degraded | weak high | yes |
 | crow8_fa15_1 | xn | !A&B&CI | typ_1p20V_25C | 0.00000 | -0.00000 | 0.00001 | full | strong | yes |
 | crow8_fa15_1 | S | A&!B&!CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
 | crow8_fa15_1 | CO | A&!B&!CI | typ_1p20V_25C | 0.00000 | -0.00000 | 0.00001 | full | strong | yes |
@@ -419,7 +419,7 @@ In all, 448 of 448 node levels agree.
 | crow8_fa15_1 | CO | A&!B&CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
 | crow8_fa15_1 | X | A&!B&CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
 | crow8_fa15_1 | bn | A&!B&CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
-| crow8_fa15_1 | sn | A&!B&CI | typ_1p20V_25C | 1.04528 | 0.84083 | 1.23987 | degraded | weak high | yes |
+| crow8_fa15_1 | sn | A&!B&CI | typ_1p20V_25C | 1.04529 | 0.84083 | 1.23987 | degraded | weak high | yes |
 | crow8_fa15_1 | xn | A&!B&CI | typ_1p20V_25C | 0.00000 | -0.00000 | 0.00001 | full | strong | yes |
 | crow8_fa15_1 | S | A&B&!CI | typ_1p20V_25C | 0.00000 | -0.00000 | 0.00001 | full | strong | yes |
 | crow8_fa15_1 | CO | A&B&!CI | typ_1p20V_25C | 1.20000 | 1.19998 | 1.20001 | full | strong | yes |
