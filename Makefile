@@ -72,10 +72,21 @@ build/verilog/%.v: build/lib/crow8_typ_1p20V_25C.lib flow/verilog.tcl char/liber
 test:
 	$(TCLSH) tests/all.tcl
 
-# the template deck reads the routed block as it is, so it runs once the block is done
-check: views benches test char-check levels bodytie qa qa-kit agreement block block-report adders
-	$(MAKE) --no-print-directory template-deck
-	signoff run signoff/crow8.toml
+# each step once, in this order, with its time on a line of its own; the template deck reads the
+# routed block as it is, and the adder report reads the bench runs of signoff's spec check, so the
+# bench is simulated once
+STEP = @$(TCLSH) flow/steps.tcl run
+check:
+	$(STEP) layout $(MAKE) --no-print-directory netlists gds lef
+	$(STEP) char $(MAKE) --no-print-directory char
+	$(STEP) views $(MAKE) --no-print-directory views benches
+	$(STEP) char-check $(MAKE) --no-print-directory char-check levels
+	$(STEP) tests $(MAKE) --no-print-directory test
+	$(STEP) block $(MAKE) --no-print-directory block block-report template-deck
+	$(STEP) qa $(MAKE) --no-print-directory bodytie qa qa-kit agreement
+	$(STEP) signoff signoff run signoff/crow8.toml
+	$(STEP) adders $(MAKE) --no-print-directory adders-report ADDERS_RUNS=$(ADDERS_SIGNOFF_RUNS) \
+		ADDERS_COMMAND="signoff run signoff/crow8.toml"
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]
 update-views: $(LEFS) $(LIBS) $(MODELS) build/benches/adders.sp build/qa/qa_verdicts.csv qa-kit

@@ -340,4 +340,24 @@ test adders-sta-5 {no path to the output fails} -body {
     adders::read_sta [adders::read_text [case sta_good.out]] CO rise
 } -returnCodes error -result {OpenSTA gives no path to CO}
 
+# the report names the signoff command whose runs it reads
+proc report_command {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root benches adders.tcl] report --runs absent \
+        --corner typ_1p20V_25C --check absent.dict --cells cells --kit_lef absent.lef --kit_lib absent.lib \
+        --out [file join [temporaryDirectory] adders.md] --csv [file join [temporaryDirectory] adders.csv] {*}$args 2>@1} message]
+    return [list $status [lindex [split $message \n] 0]]
+}
+
+test adders-report-1 {a report without the command that made its runs fails} -body {
+    report_command
+} -result {1 {adders: report needs --command}}
+
+test adders-report-2 {a command that is not a signoff sim or signoff run fails} -body {
+    list [report_command --command "ngspice -b run.sp"] [report_command --command "signoff lock"]
+} -result {{1 {adders: --command 'ngspice -b run.sp' is not a signoff sim or signoff run of a configuration}} {1 {adders: --command 'signoff lock' is not a signoff sim or signoff run of a configuration}}}
+
+test adders-report-3 {both commands are taken, and the report goes on to its runs} -body {
+    list [report_command --command "signoff sim signoff/crow8.toml adders"] [report_command --command "signoff run signoff/crow8.toml"]
+} -match glob -result {{1 {adders: *absent*}} {1 {adders: *absent*}}}
+
 cleanupTests

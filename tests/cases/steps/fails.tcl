@@ -1,0 +1,2 @@
+puts "stopping as told"
+exit 1
