@@ -295,8 +295,11 @@ Make targets
 abutment array and runs the deck on it, and runs it on the routed block,
 build/block/6_final.gds, which ``make block`` must have routed before. It
 prints the summary line of each run, the array's size and the deck's time on
-the array, and fails when any run fails or cannot run. ``make check`` runs it
-before the sign-off run. The listings and reports go to build/qa/template/.
+the array, and fails when any run fails or cannot run. Each cell and the array
+are make targets of their own (``template-deck-cell-CELL``,
+``template-deck-array``), so ``make -j N`` runs them side by side, and the
+block's run comes last. ``make check`` runs it in its block step, beside the
+block's flow. The listings and reports go to build/qa/template/.
 
 ``make template-deck-block`` runs the deck on the routed block alone and
 routes the block first when needed. BLOCK_GDS names another GDS file, and

@@ -40,28 +40,34 @@ template-deck-block: $(BLOCK_GDS) $(TEMPLATE_DECK)
 	status=$$?; tail -n 1 build/qa/template_block.log; exit $$status
 
 # every library cell alone, the abutment array and the routed block, which make block must have
-# routed before: the block is read as it is and never routed again here
-template-deck: $(GDS) $(NETLISTS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) qa/rules/abut.py $(TEMPLATE_DECK)
+# routed before: the block is read as it is and never routed again here. Each cell and the array
+# are targets of their own, so that make -j runs them beside each other and beside the block's flow.
+TEMPLATE_CELL_DECKS := $(CELLS:%=template-deck-cell-%)
+.PHONY: $(TEMPLATE_CELL_DECKS) template-deck-array
+
+$(TEMPLATE_CELL_DECKS): template-deck-cell-%: build/gds/%.gds build/netlist/%.spice cells/$$*/$$*.lef $(TEMPLATE_DECK)
 	@mkdir -p build/qa/template
-	@status=0; \
-	for cell in $(CELLS); do \
-		KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode cell --lef cells/$$cell/$$cell.lef \
-			--schematic build/netlist/$$cell.spice --tap $(TAP_CELL) --report build/qa/template/$$cell.lyrdb \
-			build/gds/$$cell.gds > build/qa/template/$$cell.log 2>&1 || status=1; \
-		tail -n 1 build/qa/template/$$cell.log; \
-	done; \
-	$(PYTHON) qa/rules/abut.py --gds build/gds --site $(TEMPLATE_SITE) --row $(TEMPLATE_ROW) \
-		--out build/qa/template/abutment.gds $(CELLS) > build/qa/template/abut.log 2>&1 || status=1; \
-	tail -n 1 build/qa/template/abut.log; \
+	@KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode cell --lef cells/$*/$*.lef \
+		--schematic build/netlist/$*.spice --tap $(TAP_CELL) --report build/qa/template/$*.lyrdb \
+		build/gds/$*.gds > build/qa/template/$*.log 2>&1; \
+	status=$$?; tail -n 1 build/qa/template/$*.log; exit $$status
+
+template-deck-array: $(GDS) qa/rules/abut.py $(TEMPLATE_DECK)
+	@mkdir -p build/qa/template
+	@$(PYTHON) qa/rules/abut.py --gds build/gds --site $(TEMPLATE_SITE) --row $(TEMPLATE_ROW) \
+		--out build/qa/template/abutment.gds $(CELLS) > build/qa/template/abut.log 2>&1; \
+	status=$$?; tail -n 1 build/qa/template/abut.log; [ $$status -eq 0 ] || exit $$status; \
 	start=$$(date +%s); \
 	KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode array --cells "$(CELLS)" --tap $(TAP_CELL) \
-		--report build/qa/template/abutment.lyrdb build/qa/template/abutment.gds > build/qa/template/abutment.log 2>&1 || status=1; \
-	tail -n 1 build/qa/template/abutment.log; \
+		--report build/qa/template/abutment.lyrdb build/qa/template/abutment.gds > build/qa/template/abutment.log 2>&1; \
+	status=$$?; tail -n 1 build/qa/template/abutment.log; \
 	echo "time template deck on the abutment array: $$(( $$(date +%s) - start )) s"; \
-	KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode block --cells "$(CELLS)" --tap $(TAP_CELL) $(if $(BLOCK_TOP),--top $(BLOCK_TOP)) \
-		--report build/qa/template/block.lyrdb $(BLOCK_GDS) > build/qa/template/block.log 2>&1 || status=1; \
-	tail -n 1 build/qa/template/block.log; \
 	exit $$status
+
+template-deck: $(TEMPLATE_CELL_DECKS) template-deck-array $(TEMPLATE_DECK)
+	@KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode block --cells "$(CELLS)" --tap $(TAP_CELL) $(if $(BLOCK_TOP),--top $(BLOCK_TOP)) \
+		--report build/qa/template/block.lyrdb $(BLOCK_GDS) > build/qa/template/block.log 2>&1; \
+	status=$$?; tail -n 1 build/qa/template/block.log; exit $$status
 
 # every library cell's MOS bulks against their rails; the tapless cells reach them through the tap's ties
 bodytie: $(NETLISTS) qa/bodytie.tcl
