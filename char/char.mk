@@ -5,9 +5,21 @@ CHAR := $(TCLSH) char/char.tcl
 CHAR_SOURCES := $(filter-out char/sizing.tcl char/shoulder.tcl,$(wildcard char/*.tcl))
 CHAR_CHECK_CORNER := typ_1p20V_25C
 
-.PHONY: char char-check $(CHAR_CORNERS:%=char-%) $(CHAR_CORNERS:%=char-start-%)
+.PHONY: char char-holds char-runs char-check $(CHAR_CORNERS:%=char-%)
 
-char: $(CHAR_CORNERS:%=char-%)
+# the holds of the cells with history first, then every run with the dearest cells first and both
+# corners together, so that the runs that end the step are short ones. A run that waits for a hold
+# would let make start later runs ahead of it, so the holds have a make of their own.
+CHAR_ORDER := crow8_fa15_1 crow8_fa28_1 crow8_fatg_1 crow8_buf_1 crow8_inv_1 crow8_tie
+ifneq ($(sort $(CHAR_ORDER)),$(sort $(CHAR_CELLS)))
+$(error CHAR_ORDER must name exactly the cells of CHAR_CELLS)
+endif
+
+char:
+	@$(MAKE) --no-print-directory char-holds
+	@$(MAKE) --no-print-directory char-runs
+	@$(foreach corner,$(CHAR_CORNERS),$(CHAR) summary --corner $(corner) --cells "$(CHAR_CELLS)" --folder build/char/$(corner) &&) true
+
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	rm -f $@
@@ -23,10 +35,19 @@ ifeq ($(filter clean,$(MAKECMDGOALS)),)
 -include $(CHAR_CELLS:%=build/char/plan/%.mk)
 endif
 
-# every run waits for its corner's start time, so the corner's wall time can be printed at its end
+# after the plans, which say which cells have holds
+char-holds: $(foreach cell,$(CHAR_ORDER),$(if $(CHAR_HOLDS_$(cell)),$(CHAR_CORNERS:%=build/char/%/$(cell)/holds/result.dict)))
+char-runs: $(foreach cell,$(CHAR_ORDER),$(CHAR_CORNERS:%=build/char/%/$(cell).dict))
+
+# the runs of a cell with history start from the cell's holds
 define char_run_rule
-build/char/$(1)/$(2)/$(3)/result.dict: build/extracted/$(2).spice $(CHAR_SOURCES) | char-start-$(1)
+build/char/$(1)/$(2)/$(3)/result.dict: build/extracted/$(2).spice $(CHAR_SOURCES) $(if $(CHAR_HOLDS_$(2)),build/char/$(1)/$(2)/holds/result.dict)
 	$(CHAR) run --corner $(1) --cell $(2) --run $(3) --kit $(KIT) --netlist build/extracted/$(2).spice --folder build/char/$(1)/$(2)/$(3)
+endef
+
+define char_holds_rule
+build/char/$(1)/$(2)/holds/result.dict: build/extracted/$(2).spice $(CHAR_SOURCES)
+	$(CHAR) holds --corner $(1) --cell $(2) --kit $(KIT) --netlist build/extracted/$(2).spice --folder build/char/$(1)/$(2)/holds
 endef
 
 define char_cell_rule
@@ -35,15 +56,12 @@ build/char/$(1)/$(2).dict: $(foreach run,$(CHAR_RUNS_$(2)),build/char/$(1)/$(2)/
 endef
 
 $(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(foreach run,$(CHAR_RUNS_$(cell)),$(eval $(call char_run_rule,$(corner),$(cell),$(run))))))
+$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(if $(CHAR_HOLDS_$(cell)),$(eval $(call char_holds_rule,$(corner),$(cell))))))
 $(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(eval $(call char_cell_rule,$(corner),$(cell)))))
 
-$(CHAR_CORNERS:%=char-start-%): char-start-%:
-	@mkdir -p build/char
-	@date +%s.%N > build/char/$*.start
-
-$(foreach corner,$(CHAR_CORNERS),$(eval char-$(corner): $(CHAR_CELLS:%=build/char/$(corner)/%.dict) | char-start-$(corner)))
+# one corner alone, closing with its ngspice time by cell and kind of run
+$(foreach corner,$(CHAR_CORNERS),$(eval char-$(corner): $(CHAR_CELLS:%=build/char/$(corner)/%.dict)))
 $(CHAR_CORNERS:%=char-%): char-%:
-	@awk -v end=$$(date +%s.%N) '{ printf "time char $*: %.1f s\n", end - $$1 }' build/char/$*.start
 	@$(CHAR) summary --corner $* --cells "$(CHAR_CELLS)" --folder build/char/$*
 
 build/char/check/%.step: build/char/$(CHAR_CHECK_CORNER)/%.dict build/extracted/%.spice

@@ -8,9 +8,21 @@ proc char::plan {options} {
     set name [dict get $options cell]
     set cell [char::describe $cells $name]
     char::history $cell
-    set runs [dict keys [char::runs $cell]]
+    # table runs first, because make starts the runs of a cell in this order
+    set runs {}
+    foreach kind {arc through capacitance leakage} {
+        dict for {run_name run} [char::runs $cell] {
+            if {[dict get $run kind] eq $kind} {
+                lappend runs $run_name
+            }
+        }
+    }
+    if {[llength $runs] != [dict size [char::runs $cell]]} {
+        error "$name has a run of a kind that the plan does not order"
+    }
     set handle [open [dict get $options out].part w]
     puts $handle "CHAR_RUNS_$name := [join $runs { }]"
+    puts $handle "CHAR_HOLDS_$name := [expr {[char::history $cell] ne "" ? "holds" : ""}]"
     close $handle
     file rename -force [dict get $options out].part [dict get $options out]
 }
@@ -128,9 +140,50 @@ proc char::run {options} {
         kind [dict get $run kind] seconds $seconds points $points {*}$extra]
 }
 
+# every hold that the screening decks of a cell with history start from, in one deck a corner
+proc char::holds {options} {
+    variable cells
+    set name [dict get $options cell]
+    set corner_name [dict get $options corner]
+    char::corner $corner_name
+    set kit [char::kit [dict get $options kit]]
+    set cell [char::describe $cells $name]
+    set hold [char::history $cell]
+    if {$hold eq ""} {
+        error "$name has no history, so no holds"
+    }
+    set netlist [file normalize [dict get $options netlist]]
+    set ports [char::ports $netlist $name]
+    char::check_ports $cell $name $ports
+    set folder [dict get $options folder]
+    set keys [char::hold_keys $cell]
+    set deck [char::holds_deck $name $cell $corner_name $kit $netlist $ports $hold $keys]
+    lassign [char::simulate $folder $deck $kit] text seconds
+    if {![regexp -line {^crow8 done$} $text]} {
+        error "the ngspice log stops before its last line (crow8 done)"
+    }
+    set failed [char::failures $text]
+    if {[llength $failed] > 0} {
+        error "ngspice failed: [join [lrange $failed 0 4] { / }]"
+    }
+    set held [char::read_held $text [char::state_nodes $cell $netlist $name] $keys 4]
+    set report [char::deck_report $deck]
+    dict for {key facts} $held {
+        if {[dict get $facts step] > $char::step_limit * (1 + 1e-6)} {
+            lappend report [format "the hold %s took a time step of %.6g ps" $key [expr {[dict get $facts step] * 1e12}]]
+        }
+    }
+    if {[llength $report] > 0} {
+        error "[llength $report] holds of $name at $corner_name broke the time-step limit: [join $report {; }]"
+    }
+    char::write_dict [file join $folder result.dict] [list cell $name corner $corner_name run holds kind holds \
+        seconds $seconds points {} held $held]
+}
+
 # the arc's table after its slowest preceding vectors: every preceding vector of each edge at the
 # screening points, then each vector that was slowest at one of them at every other grid point, each
-# deck in a folder of its own
+# deck in a folder of its own. The screening points start from the cell's holds (char::holds), and
+# the history deck from those too at the loads they share, holding the other loads once each.
 proc char::history_run {name cell corner_name kit netlist ports run_name run hold folder} {
     variable slews
     variable loads
@@ -141,8 +194,15 @@ proc char::history_run {name cell corner_name kit netlist ports run_name run hol
     set edges [dict get $run edges]
     set vectors [char::vectors $inputs]
     set related [dict get $run related]
+    set nodes [char::state_nodes $cell $netlist $name]
+    set path [file join [file dirname $folder] holds result.dict]
+    set result [char::read_result $path {cell corner kind held}]
+    if {[list [dict get $result cell] [dict get $result corner] [dict get $result kind]] ne [list $name $corner_name holds]} {
+        error "$path holds the [dict get $result kind] of [dict get $result cell] at [dict get $result corner], not the holds of $name at $corner_name"
+    }
+    set holds [dict get $result held]
 
-    # screening
+    # screening from the cell's holds
     set wanted {}
     foreach edge $edges {
         set before [char::order [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]] $inputs]
@@ -155,10 +215,22 @@ proc char::history_run {name cell corner_name kit netlist ports run_name run hol
             }
         }
     }
-    set deck [char::preceding_deck $name $cell $corner_name $kit $netlist $ports $run_name $run $hold $wanted]
+    set held {}
+    foreach point $wanted {
+        lassign $point edge vector i j
+        set key [list $vector {*}[char::hold_key $run $edge $j $inputs $vectors] $j]
+        if {![dict exists $holds $key]} {
+            error "the holds of $name have none for the $edge edge after vector $vector at load index $j"
+        }
+        dict set held [list $edge $vector $j] [dict get $holds $key]
+    }
+    set states [dict map {key facts} $held {dict get $facts levels}]
+    set deck [char::restart_deck $name $cell $corner_name $kit $netlist $ports $run_name $run $hold $wanted $states]
     lassign [char::simulate [file join $folder screen] $deck $kit] text screen_seconds
     set screen [char::read_points $text history]
     char::expect_points $screen history $wanted
+    char::read_held $text $nodes {}
+    set screen [char::with_held_steps $screen $held]
     char::check_settled $screen $vdd $directions
     set report [concat [char::deck_report $deck] [char::step_report $screen]]
     set choice [char::preceding_choice $screen $edges]
@@ -185,10 +257,20 @@ proc char::history_run {name cell corner_name kit netlist ports run_name run hol
             }
         }
     }
-    set deck [char::preceding_deck $name $cell $corner_name $kit $netlist $ports $run_name $run $hold $wanted]
+    set states {}
+    set fresh {}
+    foreach key [lsort -unique [lmap point $wanted {lreplace $point 2 2}]] {
+        if {[dict exists $held $key]} {
+            dict set states $key [dict get $held $key levels]
+        } else {
+            lappend fresh $key
+        }
+    }
+    set deck [char::restart_deck $name $cell $corner_name $kit $netlist $ports $run_name $run $hold $wanted $states]
     lassign [char::simulate [file join $folder history] $deck $kit] text history_seconds
     set points [char::read_points $text history]
     char::expect_points $points history $wanted
+    set points [char::with_held_steps $points [dict merge $held [char::read_held $text $nodes $fresh]]]
     char::check_settled $points $vdd $directions
     lappend report {*}[char::deck_report $deck] {*}[char::step_report $points]
 
@@ -220,21 +302,26 @@ proc char::summary {options} {
     variable cells
     set corner_name [dict get $options corner]
     char::corner $corner_name
-    set count 0
-    set seconds 0.0
+    set results {}
     foreach name [dict get $options cells] {
-        foreach run [dict keys [char::runs [char::describe $cells $name]]] {
-            set result [char::read_result [file join [dict get $options folder] $name $run result.dict]]
-            incr count
-            set seconds [expr {$seconds + [dict get $result seconds]}]
+        dict set results $name {}
+        set cell [char::describe $cells $name]
+        set runs [dict keys [char::runs $cell]]
+        if {[char::history $cell] ne ""} {
+            lappend runs holds
+        }
+        foreach run $runs {
+            set path [file join [dict get $options folder] $name $run result.dict]
+            dict set results $name $path [char::read_result $path {kind seconds}]
         }
     }
-    puts [format "char %s: %d ngspice runs, %.1f s of ngspice" $corner_name $count $seconds]
+    puts [join [char::time_report $corner_name [dict get $options cells] $results] \n]
 }
 
 set commands {
     plan {cell out}
     run {corner cell run kit netlist folder}
+    holds {corner cell kit netlist folder}
     collect {corner cell folder out}
     summary {corner cells folder}
     check-step {corner cell kit netlist results dict folder}
@@ -245,7 +332,7 @@ if {![dict exists $commands $command]} {
     puts stderr "usage: char.tcl [join [dict keys $commands] |] --option value ..."
     exit 2
 }
-set procedures {plan plan run run collect gather summary summary check-step check_step check-capacitance check_capacitance}
+set procedures {plan plan run run holds holds collect gather summary summary check-step check_step check-capacitance check_capacitance}
 if {[catch {
     char::[dict get $procedures $command] [char::options [lrange $argv 1 end] [dict get $commands $command]]
 } message]} {

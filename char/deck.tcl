@@ -233,6 +233,230 @@ proc char::preceding_deck {name cell corner_name kit netlist ports run_name run 
     return "[join $lines \n]\n"
 }
 
+# the nets that hold a cell's state: its outputs and every inner net of the extracted netlist,
+# each named as ngspice names it in the instance
+proc char::state_nodes {cell netlist name} {
+    set nodes [lmap pin [char::pins $cell output] {string tolower $pin}]
+    set ports [string tolower [char::ports $netlist $name]]
+    foreach net [lsort -unique [string tolower [dict get [char::devices $netlist $name] nets]]] {
+        if {$net ni $ports} {
+            lappend nodes xdut.$net
+        }
+    }
+    return $nodes
+}
+
+# the opening of a deck with held starts: the instance, its sources and loads, and a clamp of 1 kS
+# on each state node that pins it to its saved level in the operating point at time 0 and carries no
+# current after it, so an edge can run from a held state without simulating the hold again
+proc char::held_opening {title name cell corner_name kit netlist ports nodes} {
+    set corner [char::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set lines [char::header $title $kit $corner $netlist]
+    lappend lines [char::instance $name $ports] {*}[char::fixture $cell $vdd]
+    lappend lines "vclamp_on clamp_on 0 0"
+    set index 0
+    foreach node $nodes {
+        lappend lines "vclamp_$index clamp_$index 0 0"
+        lappend lines "bclamp_$index $node 0 i = v(clamp_on) * (time > 0 ? 0 : 1e3) * (v($node) - v(clamp_$index))"
+        incr index
+    }
+    lappend lines [char::transient_options $vdd] .control
+    return $lines
+}
+
+# the time from 0 at which the edge after a preceding vector starts: the inputs step to the pre-edge
+# vector at 100 ps, which is then held for the hold time and the cell's settling time of the load
+proc char::held_start {cell hold load} {
+    variable ramp_start
+    variable preceding_slew
+    set held [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
+    return [expr {$held + $hold + [char::settle $cell $load] - [char::settle $cell 0]}]
+}
+
+# one hold with its loads already set: the inputs from the preceding vector to the pre-edge vector,
+# the transient to the edge's start, and a "held LABEL step S NODE LEVEL ..." line; the levels stay in
+# ngspice variables for the clamps of the edges that follow
+proc char::hold_lines {cell preceding before vdd start nodes label} {
+    variable ramp_start
+    variable preceding_slew
+    variable step_limit
+    set held [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
+    set lines {}
+    foreach pin [char::pins $cell input] {
+        set from [expr {[dict get $preceding $pin] * $vdd}]
+        set to [expr {[dict get $before $pin] * $vdd}]
+        lappend lines "alter @vpin_[string tolower $pin]\[pwl\] = \[ [char::pwl [list 0 $from $ramp_start $from $held $to 1 $to]] \]"
+    }
+    lappend lines "alter @vclamp_on\[dc\] = 0"
+    lappend lines "tran [char::number [expr {$step_limit / 10}]] [char::number $start] 0 [char::number $step_limit]"
+    lappend lines "let points = length(time)" "let largest = vecmax(time\[1,points-1\] - time\[0,points-2\])"
+    set fields {}
+    set index 0
+    foreach node $nodes {
+        lappend lines "let level_$index = v($node)\[points-1\]" "set level_$index = \"\$&level_$index\""
+        lappend fields $node "\$&level_$index"
+        incr index
+    }
+    lappend lines "echo \"held $label step \$&largest [join $fields { }]\"" "destroy all"
+    return $lines
+}
+
+# the holds that the screening decks of a cell's arc runs start from, each {preceding pre-edge output
+# column} with vector indices: at the smallest load every output carries the same load, so a hold
+# serves every run whose edge comes after the same two vectors, and at a larger load every run of the
+# loaded output with that pre-edge vector
+proc char::hold_keys {cell} {
+    variable screen_points
+    set inputs [char::pins $cell input]
+    set vectors [char::vectors $inputs]
+    set keys {}
+    dict for {run_name run} [char::runs $cell] {
+        if {[dict get $run kind] ne "arc"} {
+            continue
+        }
+        foreach edge [dict get $run edges] {
+            foreach point $screen_points {
+                lassign $point i j
+                lassign [char::hold_key $run $edge $j $inputs $vectors] before output
+                for {set vector 0} {$vector < [llength $vectors]} {incr vector} {
+                    if {$vector != $before} {
+                        lappend keys [list $vector $before $output $j]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $keys]
+}
+
+# the pre-edge vector's index and the loaded output of a run's edge at a load, "-" at the smallest
+proc char::hold_key {run edge j inputs vectors} {
+    set before [char::order [dict merge [dict get $run state] [list [dict get $run related] [expr {$edge eq "rise" ? 0 : 1}]]] $inputs]
+    return [list [lsearch -exact $vectors $before] [expr {$j == 0 ? "-" : [dict get $run pin]}]]
+}
+
+proc char::holds_deck {name cell corner_name kit netlist ports hold keys} {
+    variable loads
+    set vdd [dict get [char::corner $corner_name] vdd]
+    set vectors [char::vectors [char::pins $cell input]]
+    set nodes [char::state_nodes $cell $netlist $name]
+    set lines [char::held_opening "$name holds after preceding vectors at $corner_name" $name $cell $corner_name $kit \
+        $netlist $ports $nodes]
+    foreach key $keys {
+        lassign $key vector before output j
+        if {$vector == $before || [lindex $vectors $vector] eq "" || [lindex $vectors $before] eq ""} {
+            error "'$key' is not a preceding and a pre-edge vector of $name"
+        }
+        if {($output eq "-") != ($j == 0) || ($output ne "-" && $output ni [char::pins $cell output])} {
+            error "'$key' loads no output of $name at its load index"
+        }
+        set load [expr {[lindex $loads $j] * 1e-12}]
+        foreach pin [char::pins $cell output] {
+            set value [expr {$pin eq $output ? $load : [lindex $loads 0] * 1e-12}]
+            lappend lines "alter cload_[string tolower $pin] = [char::number $value]"
+        }
+        lappend lines {*}[char::hold_lines $cell [lindex $vectors $vector] [lindex $vectors $before] $vdd \
+            [char::held_start $cell $hold $load] $nodes $key]
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# table points after preceding vectors, each {edge vector row column}: for each edge, preceding vector
+# and load, one hold to the edge's start, and each slew's edge from the state that it left. states
+# gives the levels of holds that an earlier deck ran, keyed {edge vector column}.
+proc char::restart_deck {name cell corner_name kit netlist ports run_name run hold wanted {states {}}} {
+    variable slews
+    variable loads
+    variable step_limit
+    set vdd [dict get [char::corner $corner_name] vdd]
+    set output [dict get $run pin]
+    set related [dict get $run related]
+    set function [expression::parse [dict get $cell pins $output function]]
+    set inputs [char::pins $cell input]
+    set vectors [char::vectors $inputs]
+    set nodes [char::state_nodes $cell $netlist $name]
+    set lines [char::held_opening "$name $run_name after preceding vectors at $corner_name, held parts shared" $name \
+        $cell $corner_name $kit $netlist $ports $nodes]
+
+    # the holds in the order of the wanted points, each with its slews
+    set holds {}
+    foreach point $wanted {
+        lassign $point edge vector i j
+        set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
+        set preceding [lindex $vectors $vector]
+        if {$preceding eq "" || [char::condition $preceding] eq [char::condition [char::order $before $inputs]]} {
+            error "vector '$vector' is not a preceding vector of the $edge edge of $run_name"
+        }
+        dict lappend holds [list $edge $vector $j] $i
+    }
+
+    dict for {key rows} $holds {
+        lassign $key edge vector j
+        set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
+        set direction [expr {[expression::evaluate $function $before] ? "fall" : "rise"}]
+        set load [expr {[lindex $loads $j] * 1e-12}]
+        set start [char::held_start $cell $hold $load]
+        lappend lines "alter cload_[string tolower $output] = [char::number $load]"
+
+        # the held part, or the levels that an earlier deck printed at its end
+        if {[dict exists $states $key]} {
+            set levels [dict get $states $key]
+            set index 0
+            foreach node $nodes {
+                if {![dict exists $levels $node]} {
+                    error "the saved state of $edge after vector $vector at load index $j has no level of $node"
+                }
+                lappend lines "alter @vclamp_$index\[dc\] = [format %.10g [dict get $levels $node]]"
+                incr index
+            }
+        } else {
+            lappend lines {*}[char::hold_lines $cell [lindex $vectors $vector] $before $vdd $start $nodes $key]
+            set index 0
+            foreach node $nodes {
+                lappend lines "alter @vclamp_$index\[dc\] = \$level_$index"
+                incr index
+            }
+        }
+        lappend lines "alter @vclamp_on\[dc\] = 1"
+
+        # each slew's edge from the held state, at times counted from the edge's start
+        foreach i $rows {
+            set slew [lindex $slews $i]
+            set ramp [expr {[char::ramp $slew] * 1e-9}]
+            set length [expr {$ramp + [char::settle $cell $load]}]
+            foreach pin $inputs {
+                set level [expr {[dict get $before $pin] * $vdd}]
+                if {$pin eq $related} {
+                    set to [expr {$edge eq "rise" ? $vdd : 0}]
+                    lappend lines "alter @vpin_[string tolower $pin]\[pwl\] = \[ [char::pwl [list 0 $level $ramp $to 1 $to]] \]"
+                } else {
+                    lappend lines "alter @vpin_[string tolower $pin]\[pwl\] = \[ [char::pwl [list 0 $level 1 $level]] \]"
+                }
+            }
+            set point [char::point "$edge $vector $i $j" $related $output $edge $direction $vdd $length $step_limit 0]
+            lappend lines {*}[char::shift_point $point $start]
+        }
+    }
+    lappend lines "echo \"crow8 done\"" quit .endc .end
+    return "[join $lines \n]\n"
+}
+
+# a point run from time 0 prints its input's crossing, start and stop on the preceding deck's clock
+proc char::shift_point {lines start} {
+    set shifted {}
+    foreach line $lines {
+        if {[regexp {^echo "point (.*) tin \$&tin (.*) start (\S+) stop (\S+) tmax (\S+)"$} $line -> label middle from to largest]} {
+            lappend shifted "let tin_held = tin + [char::number $start]"
+            lappend shifted "echo \"point $label tin \$&tin_held $middle start [char::number [expr {$from + $start}]] stop [char::number [expr {$to + $start}]] tmax $largest\""
+        } else {
+            lappend shifted $line
+        }
+    }
+    return $shifted
+}
+
 # a vector with its pins in the order of the cell's inputs
 proc char::order {vector inputs} {
     set ordered {}

@@ -57,6 +57,62 @@ proc char::read_points {text kind {extra {}}} {
     return $points
 }
 
+# the held states of a deck: "held KEY step S NODE LEVEL ..." lines, with a key of size words
+# ({edge vector column} from char::restart_deck, {preceding pre-edge output column} from
+# char::holds_deck), each with its largest step and the level of every state node
+proc char::read_held {text nodes wanted {size 3}} {
+    set held {}
+    foreach line [split $text \n] {
+        if {[lindex [split $line] 0] ne "held"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lrange $words 1 $size]
+        set step [lindex $words [expr {$size + 2}]]
+        set values [lrange $words [expr {$size + 3}] end]
+        if {[lindex $words [expr {$size + 1}]] ne "step" || ![string is double -strict $step] || [llength $values] % 2 != 0} {
+            error "garbled ngspice line: $line"
+        }
+        if {[dict exists $held $key]} {
+            error "ngspice gave the held state '$key' twice"
+        }
+        set levels {}
+        foreach {node level} $values {
+            if {$node ni $nodes || ![string is double -strict $level]} {
+                error "garbled ngspice line: $line"
+            }
+            dict set levels $node $level
+        }
+        if {[dict size $levels] != [llength $nodes]} {
+            error "ngspice line lacks a level: $line"
+        }
+        dict set held $key [list step $step levels $levels]
+    }
+    foreach key $wanted {
+        if {![dict exists $held $key]} {
+            error "ngspice gave no held state for '$key'"
+        }
+    }
+    if {[dict size $held] != [llength $wanted]} {
+        error "ngspice gave [dict size $held] held states where [llength $wanted] were asked for"
+    }
+    return $held
+}
+
+# a point whose edge started from a held state took the larger of its own step and the hold's
+proc char::with_held_steps {points held} {
+    set result {}
+    foreach point $points {
+        set key [list [dict get $point edge] [dict get $point vector] [dict get $point column]]
+        if {![dict exists $held $key]} {
+            error "no held state for the point '[dict get $point edge] [dict get $point vector] [dict get $point row] [dict get $point column]'"
+        }
+        dict set point step [expr {max([dict get $point step], [dict get $held $key step])}]
+        lappend result $point
+    }
+    return $result
+}
+
 proc char::expect_points {points kind wanted} {
     variable labels
     set found {}
@@ -530,4 +586,69 @@ proc char::leak {supplies inputs vector} {
         dict set ordered $pin [dict get $vector $pin]
     }
     return [dict get $supplies $ordered]
+}
+
+# ngspice seconds of one run by kind: a table run with history splits into its operating-point,
+# screening and history decks, and the holds that its screening starts from are a run of their own
+proc char::run_times {path result} {
+    set kinds {arc table holds holds capacitance {pin capacitance} through {pin capacitance} leakage leakage}
+    set seconds [dict get $result seconds]
+    if {![string is double -strict $seconds] || $seconds < 0 || $seconds == Inf} {
+        error "garbled time '$seconds' in $path"
+    }
+    set kind [dict get $result kind]
+    if {![dict exists $kinds $kind]} {
+        error "unknown kind '$kind' in $path"
+    }
+    if {![dict exists $result times]} {
+        return [list [dict get $kinds $kind] $seconds]
+    }
+    set times [dict get $result times]
+    if {$kind ne "arc" || [catch {dict size $times}] || [lsort [dict keys $times]] ne {history operating screen}} {
+        error "garbled times '$times' in $path"
+    }
+    set sum 0.0
+    foreach part {operating screen history} {
+        set value [dict get $times $part]
+        if {![string is double -strict $value] || $value < 0 || $value == Inf} {
+            error "garbled $part time '$value' in $path"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    if {abs($sum - $seconds) > 0.001} {
+        error "the times of $path add up to $sum s, not to its $seconds s"
+    }
+    return [list table [dict get $times operating] screen [dict get $times screen] history [dict get $times history]]
+}
+
+# one line for the corner and one a cell, each cell's time by kind of run, so that the cost of a
+# cell is seen before it is added
+proc char::time_report {corner_name cells results} {
+    set order {table holds screen history {pin capacitance} leakage}
+    set total 0.0
+    set count 0
+    set lines {}
+    foreach name $cells {
+        if {![dict exists $results $name] || [dict size [dict get $results $name]] == 0} {
+            error "no runs of $name at $corner_name"
+        }
+        set kinds {}
+        set cell_total 0.0
+        dict for {path result} [dict get $results $name] {
+            foreach {kind seconds} [char::run_times $path $result] {
+                dict set kinds $kind [expr {([dict exists $kinds $kind] ? [dict get $kinds $kind] : 0.0) + $seconds}]
+                set cell_total [expr {$cell_total + $seconds}]
+            }
+            incr count
+        }
+        set parts {}
+        foreach kind $order {
+            if {[dict exists $kinds $kind]} {
+                lappend parts [format "%s %.1f s" $kind [dict get $kinds $kind]]
+            }
+        }
+        lappend lines [format "char %s %s: %.1f s of ngspice (%s)" $corner_name $name $cell_total [join $parts {, }]]
+        set total [expr {$total + $cell_total}]
+    }
+    return [concat [list [format "char %s: %d runs, %.1f s of ngspice" $corner_name $count $total]] $lines]
 }

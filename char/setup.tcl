@@ -25,6 +25,10 @@ namespace eval char {
     variable preceding_slew 0.05
     variable screen_points {{0 4} {4 0}}
 
+    # an edge started from a shared hold against the same edge run whole: delay and slew in seconds,
+    # charges as a share, levels in volts
+    variable held_tolerance {seconds 0.5e-12 share 1e-3 volts 1e-3}
+
     # the pin-capacitance run of signoff's decks: a 50 ps slew into the smallest load
     variable capacitance_slew 0.05
 

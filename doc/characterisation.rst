@@ -27,10 +27,13 @@ TCLSH and KIT.
    * - Target
      - What it does
    * - ``char``
-     - both corners
+     - both corners: the holds of the cells with history first, then every
+       run with the dearest cells first (char/char.mk, CHAR_ORDER), closing
+       with each corner's runs and ngspice time, and each cell's ngspice time
+       by kind of run (table, holds, screen, history, pin capacitance,
+       leakage). Energy is measured in the table runs and has none of its own.
    * - ``char-typ_1p20V_25C``, ``char-slow_1p08V_125C``
-     - one corner, closing with the corner's wall time (``time char
-       CORNER: N s``) and the number of runs and their summed ngspice time
+     - one corner, closing with the same lines for that corner
    * - ``char-check``
      - the 1 ps comparison of each cell and the hand sums of three pin
        capacitances, described under Checks
@@ -43,8 +46,10 @@ TCLSH and KIT.
      - the result file of one cell, collected from its runs
 
 The runs of a cell are listed in build/char/plan/CELL.mk, which char/char.tcl
-writes from the cell's description, so ``make -j N char`` shares the cores
-among all runs of both corners.
+writes from the cell's description, table runs first, so ``make -j N char``
+shares the cores among all runs of both corners. The holds run in a make of
+their own before the other runs, because a run that waits for a hold would
+let make start later runs ahead of it.
 
 Corners and models
 ------------------
@@ -152,7 +157,8 @@ preceding vector in seconds (2e-9 for crow8_fa15_1). A hold time that is not
 a number above 0 s is refused when the cell is planned or run. A cell without
 ``history`` writes exactly the decks and results described above.
 
-Every arc run of such a cell runs three decks, each in its own folder.
+Every arc run of such a cell runs three decks, each in its own folder, and
+the cell has one more run a corner, its holds, which the arc runs start from.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +170,9 @@ Every arc run of such a cell runs three decks, each in its own folder.
    * - operating point
      - RUN/deck.sp
      - all 25 grid points of each edge, as for a cell without history
+   * - holds
+     - holds/deck.sp
+     - every hold that a screening point starts from, once for the cell
    * - screening
      - RUN/screen/deck.sp
      - every preceding vector of each edge at two corners of the grid, the
@@ -228,6 +237,59 @@ the following keys.
      - in each point of ``points``, ``operating`` or ``history``, with
        ``delay_vector`` and ``slew_vector`` naming the vector where a
        history start gave the entry
+
+Shared holds
+~~~~~~~~~~~~
+
+The part of a point before its edge, the preceding vector and the hold, does
+not depend on the slew, and at the smallest load it does not depend on the
+related input or the output either. Each hold is therefore simulated once
+and every edge that follows it starts from the state that it left.
+
+A hold is a transient from time 0 to the edge's start. At its end ngspice
+prints the level of every state node of the cell, which are its outputs and
+every inner net of the extracted netlist (for crow8_fa15_1 S, CO, x, xn, sn
+and bn). An edge that follows it is a transient of its own, counted from the
+edge's start. Each state node carries a behavioural clamp of 1 kS to a source
+at the saved level, switched on only at time 0, so the operating point of the
+edge's transient puts every state node at its held level, and the clamp
+carries no current once the transient has begun. The model's own inner nodes
+take their operating point from the clamped nets. The edge's crossings,
+start and stop are printed on the clock of a point run whole, and the point's
+time step is the larger of its own and its hold's.
+
+``char holds`` runs, in one deck a corner, every hold that a screening point
+starts from: each preceding vector before each pre-edge vector at the
+smallest load (56 for crow8_fa15_1), and at the largest load for each output
+that a run loads (56 for S and 42 for CO), 154 in all. The screening decks of
+the 18 arc runs, which held 504 times before, then only make their edges,
+and each history deck starts from the same holds at the smallest and the
+largest load and holds once for each of the three other loads.
+
+An edge from a shared hold is not the same simulation as the point run whole.
+The edge's transient starts with a first-order step from an operating point,
+where the run whole continues through the edge's breakpoint, and the model's
+inner nodes start from their operating point. char/setup.tcl states the
+tolerance between the two, 0.5 ps in delay and slew, 0.1% in supply and
+input charge and 1 mV in the output's level at the edge's start and at the
+end. tests/held.test holds the five slews of one load of crow8_fa15_1 to it
+(A rising when !B&CI after A&B&CI held 2 ns, 0.5 fF, typ_1p20V_25C), and
+requires the operating-point start of the same points to differ from the
+runs whole by more than ten times the delay tolerance, so that a hold that
+did not reach the clamps would show.
+
+Over every screening and history point of crow8_fa15_1 at both corners, the
+shared holds moved a point after the same preceding vector by at most
+0.29 ps in delay (0.28%, A-CO_B0_CI1 with A rising at typ_1p20V_25C),
+0.21 ps in slew, 0.07% in input charge, 0.03% in supply charge and 10 uV in
+level. The largest moves are on edges of CO from A, where CO passes the 50%
+line slowly. Where two preceding vectors gave delays within such a margin,
+the choice between them moved too, most often to the lower index where the
+holds of several vectors end in the same state to the last printed digit.
+The Liberty tables of crow8_fa15_1 moved by at most 0.21 ps, and those of
+every other cell not at all. These figures compare the runs of commit 7a2c9ff
+(build/char of make char) with a make char of the change that brought the
+shared holds, both on the same extracted netlists.
 
 The screening and history logs are read like the operating-point log. A
 missing or garbled point, a point given twice, an output off its level when
