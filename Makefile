@@ -25,7 +25,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/site/crow8_site.lef
 LIBS := $(CORNERS:%=build/lib/crow8_%.lib)
 MODELS := $(TIMED_CELLS:%=build/verilog/%.v)
 
-.PHONY: all views netlists gds lef lib verilog generated update-views test check clean
+.PHONY: all views netlists gds lef lib verilog generated update-views test check step-table clean
 
 all: views
 
@@ -87,6 +87,10 @@ check:
 	$(STEP) signoff signoff run signoff/crow8.toml
 	$(STEP) adders $(MAKE) --no-print-directory adders-report ADDERS_RUNS=$(ADDERS_SIGNOFF_RUNS) \
 		ADDERS_COMMAND="signoff run signoff/crow8.toml"
+
+# the step table of README's CI section from logs of make check: make step-table LOGS="LABEL=FILE ..."
+step-table:
+	@$(TCLSH) flow/steps.tcl table $(foreach log,$(LOGS),$(subst =, ,$(log)))
 
 # committed copies of the small generated views, held equal to a rebuild by signoff's [[rebuilt]]
 update-views: $(LEFS) $(LIBS) $(MODELS) build/benches/adders.sp build/qa/qa_verdicts.csv qa-kit
