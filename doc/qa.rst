@@ -843,9 +843,9 @@ the level that the node then holds.
      - build/extracted/CELL.spice, whose inner nets bear the schematic's
        names, with the inner nets brought out as ports of a probe copy
    * - Runs
-     - two ngspice operating points, one instance for each input state with
-       no load, then one instance for each state and node with the test
-       current, with ``.option klu abstol=1e-12 vntol=1e-6 itl1=1000``
+     - two ngspice processes, with no load and then with the test current,
+       each with one operating point for every case and with
+       ``.option klu abstol=1e-12 vntol=1e-6 reltol=1e-5 itl1=1000``
    * - Level after an edge
      - for every weak node, one transient instance for each input that
        enters the node's state from its other level, with a 40 ps slew
@@ -871,12 +871,103 @@ or not a number. ``make levels`` runs it at both corners on the cells of
 LEVEL_CELLS in qa/qa.mk (crow8_fatg_1 and crow8_fa15_1 now) and prints, for each run, the
 count of weak nodes and the node farthest from its rail.
 
+The operating points of one cell at one corner run in two ngspice processes,
+first with no load and then under the test current, because the rail that a
+node is loaded away from follows from its level with no load. Each deck holds
+one instance of the probe, the supply and input sources, and two current
+sources of 0 A on every judged net, one from the net to VSS and one from VDD
+into the net. The ``.control`` section takes the cases one after another. For
+each it sets every input source to the case's state with ``alter`` and, under
+load, the source of the case's node and direction to 10 nA, runs ``op`` and
+keeps the level of every judged net. The levels are echoed as ``level INDEX
+NET VALUE`` lines after the last operating point, for the same reason as in
+the agreement run. An operating point that fails leaves its levels empty, and
+the bench stops on that line as on any garbled one. A current source of 0 A
+adds nothing to the circuit, so a deck of one case solves the same circuit as
+the deck of all of them.
+
+The decks set reltol to 1e-5 for the same reason as the agreement deck. At
+the default of 1e-3 the distance of sn in !A&!B&CI of crow8_fa15_1 at
+slow_1p08V_125C came out 0.266078, where the earlier deck gave 0.266077. That
+deck placed every case as its own subcircuit instance in a single operating
+point (56 instances for the loaded run of crow8_fatg_1), which iterated until
+the last case had converged.
+
+The transient still places one instance for each edge in a single run. The
+instances share one time step, and a run of each edge alone takes steps of its
+own. Run that way, 17 of the 21 levels after an edge of crow8_fa15_1 at
+typ_1p20V_25C and 20 of 21 at slow_1p08V_125C moved by 10 uV to 60 uV, which
+changes printed figures, and the 18 runs of a corner took about 10 s against
+4 s to 5 s for the single one.
+
+The times below are from qa/levels.tcl run directly with the options of
+``make levels``, each cell and corner alone on one core, three times on commit
+b9031ae (before) and three times on the change that brought the deck of one
+operating point per case, before it was committed (after). The table gives
+the median of the ngspice time of the two operating-point runs and of the
+whole bench. Other jobs ran on the machine's other cores, and runs of the
+same tree differed by up to a third with the single operating point and up to
+a factor of two with one per case. The transient of crow8_fa15_1 is the same
+deck in both and took 3.6 s to 7.5 s.
+
+.. list-table:: Time of the node-level bench per cell and corner
+   :header-rows: 1
+   :widths: 18 20 16 16 15 15
+
+   * - Cell
+     - Corner
+     - Operating points before (s)
+     - Operating points after (s)
+     - Bench before (s)
+     - Bench after (s)
+   * - crow8_fatg_1
+     - typ_1p20V_25C
+     - 23.3
+     - 1.83
+     - 23.3
+     - 1.86
+   * - crow8_fatg_1
+     - slow_1p08V_125C
+     - 18.9
+     - 1.85
+     - 18.9
+     - 1.87
+   * - crow8_fa15_1
+     - typ_1p20V_25C
+     - 13.4
+     - 1.47
+     - 19.6
+     - 7.97
+   * - crow8_fa15_1
+     - slow_1p08V_125C
+     - 4.89
+     - 1.33
+     - 10.4
+     - 7.52
+
+The four result files were equal in all 220 lines, and ``make levels``
+printed the same four summary lines.
+
 tests/levels.test covers the weak line just past 10% on either rail, the
 choice of rail, the nets that are judged, the probe copy of the netlist and a
 missing subcircuit, and garbled, short and repeated ngspice output. For the
 level after an edge it covers the choice of the farthest edge on either rail
 in both orders and on a tie, a weak node with no transient level, a garbled
 transient line, and the waveform and reading time of the deck.
+
+For the operating points it covers the deck's circuit with its current
+sources at 0 A, the lines of each case in ``.control`` with and without a
+load, the same circuit for a deck of one case and of all, and the deck's
+refusals (a state that leaves out an input or sets another, an input level
+other than 0 or 1, a node that is not judged, a rail other than high or low,
+and a case or a state of the wrong form). It also covers a level that a
+failed operating point left empty, the result line, the loaded cases built
+from the levels with no load and a level missing from them, and a missing
+netlist or one without the cell. levels-run-1 runs crow8_fa15_1 at
+typ_1p20V_25C on its extracted netlist in build/extracted, once with both
+decks whole and once with each case of three states alone in its own ngspice
+process (!A&!B&!CI and !A&B&CI, each with a weak node, and A&B&CI), and holds
+all 18 lines of those states equal. It fails when that netlist is missing.
 
 Checks not built yet
 --------------------

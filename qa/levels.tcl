@@ -91,35 +91,96 @@ proc levels::read_values {text count {keyword level}} {
     return $values
 }
 
-# one operating point with one instance for each entry of loads: {state node rail}, where an empty
-# node means no test current
+# one instance of the probe, with every case its own operating point in .control; a case is
+# {state node rail}, or with the node's level unloaded after it, where an empty node means no test
+# current, and every judged net is read in it
 proc levels::deck {name probe corner_name kit nets inputs loads} {
     variable test_current
     set corner [char::corner $corner_name]
     set vdd [dict get $corner vdd]
+    set judged [concat [lindex $nets 0] [lindex $nets 1]]
     set lines [char::header "$name node levels at $corner_name" $kit $corner $probe]
-    lappend lines ".option klu abstol=1e-12 vntol=1e-6 itl1=1000"
+
+    # reltol is two decades below the default, because a case alone stops iterating once it converges,
+    # and at the default a weak node of crow8_fa15_1 at slow_1p08V_125C moved in its last printed digit
+    lappend lines ".option klu abstol=1e-12 vntol=1e-6 reltol=1e-5 itl1=1000"
+    lappend lines "xdut [string tolower [join [concat $inputs $judged VDD VSS] { }]] ${name}_probe" "vvdd vdd 0 $vdd" "vvss vss 0 0"
+
+    # every case sets every input, because an input it left out would keep the level of the case before
+    set pins [lsort $inputs]
+    set index 0
+    foreach load $loads {
+        if {[llength $load] ni {3 4}} {
+            error "case $index of $name is not a state, a node and a rail: $load"
+        }
+        lassign $load state node rail
+        if {[llength $state] % 2 != 0} {
+            error "case $index of $name has the state '$state', not pairs of an input and its level"
+        }
+        set given [lsort [dict keys $state]]
+        if {$given ne $pins} {
+            error "case $index of $name sets the inputs '[join $given { }]', not '[join $pins { }]'"
+        }
+        dict for {pin level} $state {
+            if {$level ni {0 1}} {
+                error "case $index of $name sets $pin to '$level', not 0 or 1"
+            }
+        }
+        if {$node ne "" && $node ni $judged} {
+            error "case $index of $name loads $node, which is no judged net of $name"
+        }
+        if {$node ne "" && $rail ni {high low}} {
+            error "case $index of $name has the rail '$rail', not high or low"
+        }
+        incr index
+    }
+
+    # input sources
+    foreach pin $inputs {
+        set node [string tolower $pin]
+        lappend lines "vpin_$node $node 0 0"
+    }
+
+    # test currents, 0 A until the script sets the one of a case
+    foreach net $judged {
+        set node [string tolower $net]
+        lappend lines "itest_down_$node $node 0 0" "itest_up_$node vdd $node 0"
+    }
+
+    # the levels are echoed after the last op, because ngspice writes its notes to stderr at once and
+    # its echoes to stdout through a buffer, and a note of a later op could split an echoed line
+    lappend lines .control
     set index 0
     foreach load $loads {
         lassign $load state node rail
-        set ports [concat [lindex $nets 0] [lindex $nets 1]]
-        lappend lines ".subckt case$index" "xdut [string tolower [join [concat $inputs $ports VDD VSS] { }]] ${name}_probe"
-        lappend lines "vvdd vdd 0 $vdd" "vvss vss 0 0"
         foreach pin $inputs {
-            lappend lines "vpin_[string tolower $pin] [string tolower $pin] 0 [expr {[dict get $state $pin] * $vdd}]"
+            lappend lines "alter vpin_[string tolower $pin] dc = [expr {[dict get $state $pin] * $vdd}]"
         }
+        set source ""
         if {$node ne ""} {
-            set node [string tolower $node]
-            lappend lines [expr {$rail eq "high" ? "itest $node 0 $test_current" : "itest vdd $node $test_current"}]
+            set source "itest_[expr {$rail eq "high" ? "down" : "up"}]_[string tolower $node]"
+            lappend lines "alter $source dc = [char::number $test_current]"
         }
-        lappend lines .ends "x$index case$index"
+        lappend lines op
+        set position 0
+        foreach net $judged {
+            lappend lines "set level${index}_$position = \"\$&v([string tolower $net])\""
+            incr position
+        }
+
+        # no plot outlives its case, so an op that fails leaves its levels empty, not those before
+        lappend lines "destroy all"
+        if {$source ne ""} {
+            lappend lines "alter $source dc = 0"
+        }
         incr index
     }
-    lappend lines .control op
     set index 0
     foreach load $loads {
-        foreach net [concat [lindex $nets 0] [lindex $nets 1]] {
-            lappend lines "echo \"level $index $net \$&v(x$index.[string tolower $net])\""
+        set position 0
+        foreach net $judged {
+            lappend lines "echo \"level $index $net \$level${index}_$position\""
+            incr position
         }
         incr index
     }
@@ -128,7 +189,8 @@ proc levels::deck {name probe corner_name kit nets inputs loads} {
 }
 
 # one transient with one instance for each edge: {state pin}, the pin stepping into its level in
-# state from the other one; every listed net of the instance is read after the edge
+# state from the other one; every listed net of the instance is read after the edge. The edges stay
+# in one run, because an edge run alone takes time steps of its own and moves its levels by 10 to 60 uV
 proc levels::transient_deck {name probe corner_name kit nets inputs outputs edges} {
     variable after
     variable edge_slew
@@ -192,8 +254,8 @@ proc levels::farthest {rail candidates} {
     return $best
 }
 
-proc levels::run {options} {
-    variable test_current
+# the probe of a cell, written to the run folder, with the nets to judge and every input state
+proc levels::plan {options} {
     set name [dict get $options cell]
     set corner_name [dict get $options corner]
     set vdd [dict get [char::corner $corner_name] vdd]
@@ -220,23 +282,54 @@ proc levels::run {options} {
     puts $handle [levels::reorder $probe_text ${name}_probe [concat $inputs [lindex $nets 0] [lindex $nets 1] VDD VSS]]
     close $handle
 
-    set states [char::vectors $inputs]
-    set free {}
-    foreach state $states {
-        lappend free [list $state {} {}]
-    }
-    lassign [char::simulate [file join $folder free] [levels::deck $name $probe $corner_name $kit $nets $inputs $free] $kit] text
-    set unloaded [levels::read_values $text [llength $free]]
+    return [dict create name $name corner $corner_name vdd $vdd kit $kit inputs $inputs nets $nets \
+        probe $probe folder $folder states [char::vectors $inputs]]
+}
 
+# a case of the loaded deck for every state and net: {state net rail level}, with the rail and level
+# from the free deck
+proc levels::loads {states nets unloaded vdd} {
     set loads {}
     set index 0
     foreach state $states {
         foreach net [concat [lindex $nets 0] [lindex $nets 1]] {
+            if {![dict exists $unloaded $index $net]} {
+                error "ngspice gave no level of $net with no load in [char::condition $state]"
+            }
             set level [dict get $unloaded $index $net]
             lappend loads [list $state $net [levels::rail $level $vdd] $level]
         }
         incr index
     }
+    return $loads
+}
+
+# a node's line of the result, without its level after an edge
+proc levels::row {load value vdd} {
+    lassign $load state net rail level
+    lassign [levels::verdict $rail $value $vdd] distance verdict
+    return [format "%s %s %s %.5f %.5f %.6f %s" [char::condition $state] $net $rail $level $value $distance $verdict]
+}
+
+proc levels::run {options} {
+    variable test_current
+    set plan [levels::plan $options]
+    set name [dict get $plan name]
+    set corner_name [dict get $plan corner]
+    set vdd [dict get $plan vdd]
+    set kit [dict get $plan kit]
+    set inputs [dict get $plan inputs]
+    set nets [dict get $plan nets]
+    set probe [dict get $plan probe]
+    set folder [dict get $plan folder]
+    set states [dict get $plan states]
+
+    set free {}
+    foreach state $states {
+        lappend free [list $state {} {}]
+    }
+    lassign [char::simulate [file join $folder free] [levels::deck $name $probe $corner_name $kit $nets $inputs $free] $kit] text
+    set loads [levels::loads $states $nets [levels::read_values $text [llength $free]] $vdd]
     lassign [char::simulate [file join $folder loaded] [levels::deck $name $probe $corner_name $kit $nets $inputs $loads] $kit] text
     set loaded [levels::read_values $text [llength $loads]]
 
@@ -246,6 +339,9 @@ proc levels::run {options} {
     set index 0
     foreach load $loads {
         lassign $load state net rail level
+        if {![dict exists $loaded $index $net]} {
+            error "ngspice gave no level of $net under the test current in [char::condition $state]"
+        }
         set value [dict get $loaded $index $net]
         set verdict [lindex [levels::verdict $rail $value $vdd] 1]
         if {$verdict eq "weak"} {
@@ -287,11 +383,10 @@ proc levels::run {options} {
     lappend rows "# state node rail unloaded_V loaded_V distance verdict after_V edge"
     set index 0
     foreach load $loads {
-        lassign $load state net rail level
+        lassign $load state net rail
         set value [lindex $verdicts $index]
-        lassign [levels::verdict $rail $value $vdd] distance verdict
-        set row [format "%s %s %s %.5f %.5f %.6f %s" [char::condition $state] $net $rail $level $value $distance $verdict]
-        if {$verdict eq "weak"} {
+        set row [levels::row $load $value $vdd]
+        if {[lindex [levels::verdict $rail $value $vdd] 1] eq "weak"} {
             lassign [levels::farthest $rail [dict get $after_levels [list $state $net]]] edge level_after
             append row [format " %.5f %s" $level_after $edge]
         }
