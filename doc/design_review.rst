@@ -160,8 +160,9 @@ marked not built yet, with the part that will cover it.
        and one table point of each cell is compared with a run at 1 ps.
      - ``make char-check``, which compares one table point of each cell with
        a run at a 1 ps step (3% or 1 ps), tests/char.test, which reports a
-       step above 10 ps, and the characterisation time of each corner that
-       .ci/run prints.
+       step above 10 ps, the ngspice time of each corner and of each cell by
+       kind of run that ``make char`` prints, and the time of each step of
+       ``make check`` (README, CI).
 
 Cases from the second review
 ----------------------------

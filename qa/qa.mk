@@ -129,9 +129,9 @@ $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call agreement_rule
 agreement: $(foreach cell,$(CELLS),$(CORNERS:%=build/qa/agreement/$(cell)_%.txt))
 	$(TCLSH) qa/agreement.tcl report --cells "$(CELLS)" --corners "$(CORNERS)" --folder build/qa/agreement --out reports/qa.md
 
-# tests/template_deck.test places the built cells in rows, and tests/qa.test runs the agreement of
-# crow8_buf_1 on its extracted netlist
-test: gds build/netlist/crow8_buf_1.spice build/extracted/crow8_buf_1.spice
+# tests/template_deck.test places the built cells in rows, tests/qa.test runs the agreement of
+# crow8_buf_1 on its extracted netlist, and tests/held.test and tests/levels.test run crow8_fa15_1's
+test: gds build/netlist/crow8_buf_1.spice build/extracted/crow8_buf_1.spice build/extracted/crow8_fa15_1.spice
 
 # every combinational cell of the IHP library from its CDL and from its plain SPICE; a flagged PDK
 # cell is a finding of the report, and only a run that cannot finish stops make

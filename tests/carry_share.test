@@ -2,6 +2,8 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests carry_share]
+configure -tmpdir [file join $root build tests carry_share]
 set cases [file join $root tests cases carry_share]
 source [file join $root flow carry_share.tcl]
 

@@ -2,6 +2,8 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests shoulder]
+configure -tmpdir [file join $root build tests shoulder]
 set cases [file join $root tests cases shoulder]
 source [file join $root char sizing.tcl]
 
