@@ -27,31 +27,31 @@ test steps-1 {the step line} -body {
 } -result {time char: 1682 s}
 
 test steps-2 {every step of a log in order, without the corner and deck lines} -body {
-    steps::times [case ci.log]
+    steps::times [case ci.txt]
 } -result {layout 6 char 1682 views 2 char-check 95 tests 165 block 163 qa 318 signoff 590 adders 12}
 
 test steps-3 {a step without its time} -body {
-    steps::times [regsub -line {^time qa: .*$} [case ci.log] {}]
+    steps::times [regsub -line {^time qa: .*$} [case ci.txt] {}]
 } -returnCodes error -result {no time for step qa}
 
 test steps-4 {a time with a unit other than seconds} -body {
-    steps::times [string map {{time block: 163 s} {time block: 163 ms}} [case ci.log]]
+    steps::times [string map {{time block: 163 s} {time block: 163 ms}} [case ci.txt]]
 } -returnCodes error -result {garbled step time: time block: 163 ms}
 
 test steps-5 {a time that is not a whole number} -body {
-    steps::times [string map {{time tests: 165 s} {time tests: 16.5 s}} [case ci.log]]
+    steps::times [string map {{time tests: 165 s} {time tests: 16.5 s}} [case ci.txt]]
 } -returnCodes error -result {garbled step time: time tests: 16.5 s}
 
 test steps-6 {a step printed twice} -body {
-    steps::times "[case ci.log]time qa: 20 s\n"
+    steps::times "[case ci.txt]time qa: 20 s\n"
 } -returnCodes error -result {step qa has two times}
 
 test steps-7 {a step that make check does not have} -body {
-    steps::times "[case ci.log]time lunch: 20 s\n"
+    steps::times "[case ci.txt]time lunch: 20 s\n"
 } -returnCodes error -result {unknown step 'lunch' in: time lunch: 20 s}
 
 test steps-8 {a table of two runs with their totals} -body {
-    steps::table {before after} [list [case ci.log] [case fast.log]]
+    steps::table {before after} [list [case ci.txt] [case fast.txt]]
 } -result {| Step | before | after |
 |---|---|---|
 | layout | 6 s | 5 s |
@@ -66,7 +66,7 @@ test steps-8 {a table of two runs with their totals} -body {
 | all steps | 3033 s (50 min 33 s) | 1758 s (29 min 18 s) |}
 
 test steps-9 {the table from files, and a log that cannot be read} -body {
-    lassign [steps_script table after [file join $cases fast.log]] code output
+    lassign [steps_script table after [file join $cases fast.txt]] code output
     lassign [steps_script table after [file join $cases absent.log]] missing_code missing_output
     list $code [lindex [split $output \n] end] $missing_code [string match {steps: cannot read *absent.log*} $missing_output]
 } -result {0 {| all steps | 1758 s (29 min 18 s) |} 2 1}
