@@ -82,7 +82,7 @@ check:
 	$(STEP) views $(MAKE) --no-print-directory views benches
 	$(STEP) char-check $(MAKE) --no-print-directory char-check levels
 	$(STEP) tests $(MAKE) --no-print-directory test
-	$(STEP) block $(MAKE) --no-print-directory block block-report template-deck
+	$(STEP) block $(MAKE) --no-print-directory block block-report template-deck ROUTE_FIRST=1
 	$(STEP) qa $(MAKE) --no-print-directory bodytie qa qa-kit agreement
 	$(STEP) signoff signoff run signoff/crow8.toml
 	$(STEP) adders $(MAKE) --no-print-directory adders-report ADDERS_RUNS=$(ADDERS_SIGNOFF_RUNS) \

@@ -64,7 +64,10 @@ template-deck-array: $(GDS) qa/rules/abut.py $(TEMPLATE_DECK)
 	echo "time template deck on the abutment array: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-template-deck: $(TEMPLATE_CELL_DECKS) template-deck-array $(TEMPLATE_DECK)
+# make check routes the block in the same make as the deck, where the block's run must wait for the
+# route: ROUTE_FIRST=1 makes the routed block a prerequisite, which it is not otherwise, so that a
+# layout change alone never routes the block again here
+template-deck: $(TEMPLATE_CELL_DECKS) template-deck-array $(if $(ROUTE_FIRST),$(BLOCK_GDS)) $(TEMPLATE_DECK)
 	@KLAYOUT=$(KLAYOUT) $(TCLSH) qa/rules/template_deck.tcl --mode block --cells "$(CELLS)" --tap $(TAP_CELL) $(if $(BLOCK_TOP),--top $(BLOCK_TOP)) \
 		--report build/qa/template/block.lyrdb $(BLOCK_GDS) > build/qa/template/block.log 2>&1; \
 	status=$$?; tail -n 1 build/qa/template/block.log; exit $$status
