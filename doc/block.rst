@@ -415,7 +415,9 @@ The run leaves out the following:
 
 The figures below come from ``make block-report`` on the block as routed by
 ``make block`` in this tree (flow variant base), with the side inputs at
-A = 1 and B = 0.
+A = 1 and B = 0, in the CI run of a clean clone of commit aa24534. The
+shared holds of the characteriser moved OpenSTA's falling figure of
+crow8_fa15_1 at typ_1p20V_25C from 15.5% to 15.6% above ngspice.
 
 .. list-table:: Carry path delays, carry-in port to the last CO
    :header-rows: 1
@@ -496,7 +498,7 @@ A = 1 and B = 0.
      - falling
      - 0.414
      - 0.478
-     - +15.5%
+     - +15.6%
      - miss
 
 OpenSTA is slower than ngspice wherever the two differ by more than 5%, and

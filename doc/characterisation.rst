@@ -1022,17 +1022,60 @@ repeats both starts, stands in for them.
 Run time
 --------
 
-Each corner has 75 runs: 7 for crow8_inv_1, crow8_buf_1 and crow8_tie, 22
-for crow8_fa28_1 (leakage, three pin capacitances and 18 arcs), and 23 each
-for crow8_fatg_1 and crow8_fa15_1 (the same and through_CO). An arc run of
-crow8_fa28_1 or crow8_fatg_1 takes 13 to 30 s of ngspice and through_CO
-about 47 s. Before crow8_fa15_1 joined, ``make -j8 char`` on eight cores
-ended the two corners 178 s (typ_1p20V_25C, 714 s of ngspice) and 186 s
-(slow_1p08V_125C, 698 s of ngspice) after the start. The 23 runs of
-crow8_fa15_1 alone, eight at a time on eight cores, took 841 s of ngspice at
-typ_1p20V_25C and 697 s at slow_1p08V_125C, most of it in the screening and
-history decks (table above). .ci/run prints the wall time of each corner.
-In its run on a clean clone of the commit that added crow8_fa15_1, on two
-cores, the char step took 1957 s (typ_1p20V_25C 1905.5 s, slow_1p08V_125C
-1949.2 s, the corners sharing the cores), against 544 s before, and the whole
-run 43 min 19 s.
+Each corner has 76 runs: 7 for crow8_inv_1, crow8_buf_1 and crow8_tie, 22
+for crow8_fa28_1 (leakage, three pin capacitances and 18 arcs), 23 for
+crow8_fatg_1 (the same and through_CO), and 24 for crow8_fa15_1 (the same
+as crow8_fatg_1 and its holds). ``make char`` prints the ngspice time of each
+corner and of each cell by kind of run. The table below compares two CI runs
+on clean clones with ``taskset -c 0,1 .ci/run``, on two cores of the same
+machine: commit 7a2c9ff, before the holds were shared, and commit aa24534.
+In the first, the pin capacitance column holds the capacitance and
+through_CO runs, and the screening and history decks held every point.
+
+.. list-table:: ngspice time of crow8_fa15_1 by kind of run (s)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Run, corner
+     - table
+     - holds
+     - screen
+     - history
+     - pin capacitance
+     - leakage
+   * - 7a2c9ff, typ_1p20V_25C
+     - 269.8
+     - none
+     - 300.8
+     - 543.3
+     - 72.0
+     - 1.0
+   * - aa24534, typ_1p20V_25C
+     - 247.5
+     - 36.6
+     - 161.1
+     - 288.3
+     - 62.0
+     - 1.0
+   * - 7a2c9ff, slow_1p08V_125C
+     - 213.5
+     - none
+     - 235.2
+     - 443.6
+     - 41.7
+     - 0.9
+   * - aa24534, slow_1p08V_125C
+     - 240.4
+     - 39.2
+     - 154.4
+     - 246.3
+     - 50.0
+     - 0.6
+
+The holds, screening and history took 925.9 s of ngspice at both corners
+against 1522.9 s before, 39% less. The char step took 1688 s in the first
+run (3302 s of ngspice) and 1407 s in the second (2768 s). The decks of the
+other cells did not change, yet crow8_fa28_1 took 616.4 s of ngspice at both
+corners in the first run and 611.2 s in the second, and a run of 2fb3852 in
+between gave 748.8 s, so the same decks move by up to about a quarter from
+run to run on this machine.

@@ -19,6 +19,29 @@ On a fresh machine with the tools below, from the project's root:
 
 The project's sign-off is `signoff run signoff/crow8.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row. signoff/crow8.limits.toml is the specification's part and is locked: it is a copy that signoff compares with the locked original.
 
+## CI
+
+`.ci/run` installs the distribution's packages that the project uses, checks that every tool and the kit are on the machine, sets HOME to an empty folder under build/, runs `make -j N check` on the machine's N cores and prints signoff/pending. `make check` runs each step once and prints `time STEP: N s` after it, and the char step also prints the ngspice time of each corner and of each cell by kind of run. CI fails when a step fails, and the sign-off step fails on SIGNOFF FAIL or ERROR.
+
+Step times of `taskset -c 0,1 .ci/run` on a clean clone, on two cores of this machine:
+
+| Step | 7a2c9ff | aa24534 |
+|---|---|---|
+| layout | 5 s | 6 s |
+| char | 1688 s | 1407 s |
+| views | 2 s | 1 s |
+| char-check (`make char-check`, `make levels`) | in the signoff step | 19 s |
+| tests | 171 s | 162 s |
+| block (route, report, template deck) | 172 s | 128 s |
+| qa (body ties, verdicts, the IHP cells, agreement) | 343 s | 32 s |
+| adders | 179 s, before qa | 15 s, after signoff |
+| signoff | 765 s | 405 s |
+| whole run | 55 min 25 s | 36 min 16 s |
+
+In the run of 7a2c9ff the signoff step was `make check`, which ran the unit tests, the template deck, `make char-check` and `make levels` a second time before `signoff run`, and the adders step simulated the adder bench under `signoff sim`, which the spec check of `signoff run` then simulated again. In the run of aa24534 each step ran once and the adder report was written from the spec check's runs. Both runs ended SIGNOFF OPEN with 11 checks passed, arcs (833 of 874) and spec (9 of 21) open, and 448 of 448 node levels in agreement. `make step-table LOGS="LABEL=LOG ..."` prints such a table from logs of `make check`.
+
+The steps became shorter because the agreement run and the operating points of `make levels` take one ngspice process a cell and corner with one operating point per case, the characteriser simulates each hold of crow8_fa15_1 once and starts every edge after it from its state (doc/characterisation.rst, Shared holds), make starts the dearest cells' runs first, the template deck runs each cell beside the block's flow, and the unit test files run side by side. The plan's budget is 30 minutes on two cores, and the run of aa24534 is over it, so signoff/pending keeps plan:figure:ci_time. Of its 36 minutes the characterisation took 23 (2768 s of ngspice on two cores, of which crow8_fa15_1 1528 s, crow8_fa28_1 611 s and crow8_fatg_1 616 s) and `signoff run` 7. The same decks have taken up to half as long again from one run to another on this machine: crow8_fa28_1 at slow_1p08V_125C, whose decks none of these changes touched, took 241 s of ngspice in the run of 7a2c9ff, 356 s in a run of 2fb3852 and 307 s in the run of aa24534.
+
 ## Tools
 
 The project uses these tools where the machine has them. None of their files is copied into the repository.

@@ -45,9 +45,9 @@ flow/carry_path.tcl simulates one routed carry path of each adder in ngspice, fr
 | fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.716 | 0.972 | +35.8% | MISS |
 | fa15 (4 bits) | slow_1p08V_125C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.679 | 0.810 | +19.3% | MISS |
 | fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | rising | 0.440 | 0.623 | +41.6% | MISS |
-| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.414 | 0.478 | +15.5% | MISS |
+| fa15 (4 bits) | typ_1p20V_25C | fa15_carry_in to fa15_bit_3/CO, A = 1 and B = 0 | falling | 0.414 | 0.478 | +15.6% | MISS |
 
-Misses (6 of 10 comparisons): fatg at slow_1p08V_125C, rising carry-in (+13.4%); fatg at typ_1p20V_25C, rising carry-in (+11.9%); fa15 at slow_1p08V_125C, rising carry-in (+35.8%); fa15 at slow_1p08V_125C, falling carry-in (+19.3%); fa15 at typ_1p20V_25C, rising carry-in (+41.6%); fa15 at typ_1p20V_25C, falling carry-in (+15.5%).
+Misses (6 of 10 comparisons): fatg at slow_1p08V_125C, rising carry-in (+13.4%); fatg at typ_1p20V_25C, rising carry-in (+11.9%); fa15 at slow_1p08V_125C, rising carry-in (+35.8%); fa15 at slow_1p08V_125C, falling carry-in (+19.3%); fa15 at typ_1p20V_25C, rising carry-in (+41.6%); fa15 at typ_1p20V_25C, falling carry-in (+15.6%).
 
 ### Parts of the transmission-gate carry misses
 
@@ -62,7 +62,7 @@ For crow8_fatg_1 and crow8_fa15_1, OpenSTA timed the span from the first CI to t
 | fa15 | slow_1p08V_125C | rising | 14.39 | 10.44 (on 3.44 fF) | 0.830 | 0.756 | 0.620 | 0.597 | 32% | 58% | 237, 238, 241, 238; 102, 105, 105, 103 |
 | fa15 | slow_1p08V_125C | falling | 7.47 | 10.41 (on 3.44 fF) | 0.699 | 0.748 | 0.593 | 0.565 | -37% | 116% | 233, 234, 237, 236; 82, 84, 85, 83 |
 | fa15 | typ_1p20V_25C | rising | 16.37 | 10.45 (on 3.53 fF) | 0.528 | 0.467 | 0.376 | 0.366 | 38% | 56% | 149, 150, 152, 149; 64, 66, 67, 65 |
-| fa15 | typ_1p20V_25C | falling | 7.44 | 10.47 (on 3.53 fF) | 0.409 | 0.441 | 0.362 | 0.344 | -48% | 121% | 122, 122, 124, 123; 48, 49, 49, 48 |
+| fa15 | typ_1p20V_25C | falling | 7.44 | 10.47 (on 3.53 fF) | 0.410 | 0.441 | 0.362 | 0.344 | -47% | 121% | 122, 122, 124, 123; 48, 49, 49, 48 |
 
 ## Outputs driven through a channel
 
