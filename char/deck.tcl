@@ -446,13 +446,18 @@ proc char::restart_deck {name cell corner_name kit netlist ports run_name run ho
 # a point run from time 0 prints its input's crossing, start and stop on the preceding deck's clock
 proc char::shift_point {lines start} {
     set shifted {}
+    set found 0
     foreach line $lines {
         if {[regexp {^echo "point (.*) tin \$&tin (.*) start (\S+) stop (\S+) tmax (\S+)"$} $line -> label middle from to largest]} {
             lappend shifted "let tin_held = tin + [char::number $start]"
             lappend shifted "echo \"point $label tin \$&tin_held $middle start [char::number [expr {$from + $start}]] stop [char::number [expr {$to + $start}]] tmax $largest\""
+            incr found
         } else {
             lappend shifted $line
         }
+    }
+    if {$found != 1} {
+        error "a point's lines hold $found point lines where one is shifted to the hold's clock"
     }
     return $shifted
 }
