@@ -196,13 +196,12 @@ proc char::preceding_deck {name cell corner_name kit netlist ports run_name run 
     variable slews
     variable loads
     variable ramp_start
-    variable preceding_slew
     set opening [char::arc_opening "$name $run_name after preceding vectors at $corner_name" $name $cell \
         $corner_name $kit $netlist $ports $run $step]
     dict with opening {}
     set inputs [char::pins $cell input]
     set vectors [char::vectors $inputs]
-    set held [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
+    set held [char::held_from]
     foreach point $wanted {
         lassign $point edge vector i j
         set before [dict merge [dict get $run state] [list $related [expr {$edge eq "rise" ? 0 : 1}]]]
@@ -213,7 +212,7 @@ proc char::preceding_deck {name cell corner_name kit netlist ports run_name run 
         }
         set slew [lindex $slews $i]
         set load [expr {[lindex $loads $j] * 1e-12}]
-        set start [expr {$held + $hold + [char::settle $cell $load] - [char::settle $cell 0]}]
+        set start [char::held_start $cell $hold $load]
         foreach pin $inputs {
             set from [expr {[dict get $preceding $pin] * $vdd}]
             set to [expr {[dict get $before $pin] * $vdd}]
@@ -265,13 +264,17 @@ proc char::held_opening {title name cell corner_name kit netlist ports nodes} {
     return $lines
 }
 
-# the time from 0 at which the edge after a preceding vector starts: the inputs step to the pre-edge
-# vector at 100 ps, which is then held for the hold time and the cell's settling time of the load
-proc char::held_start {cell hold load} {
+# the time at which the inputs reach the pre-edge vector, stepping from the preceding vector at 100 ps
+proc char::held_from {} {
     variable ramp_start
     variable preceding_slew
-    set held [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
-    return [expr {$held + $hold + [char::settle $cell $load] - [char::settle $cell 0]}]
+    return [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
+}
+
+# the time at which the edge after a preceding vector starts: the pre-edge vector is held for the hold
+# time and the cell's settling time of the load
+proc char::held_start {cell hold load} {
+    return [expr {[char::held_from] + $hold + [char::settle $cell $load] - [char::settle $cell 0]}]
 }
 
 # one hold with its loads already set: the inputs from the preceding vector to the pre-edge vector,
@@ -279,9 +282,8 @@ proc char::held_start {cell hold load} {
 # ngspice variables for the clamps of the edges that follow
 proc char::hold_lines {cell preceding before vdd start nodes label} {
     variable ramp_start
-    variable preceding_slew
     variable step_limit
-    set held [expr {$ramp_start + [char::ramp $preceding_slew] * 1e-9}]
+    set held [char::held_from]
     set lines {}
     foreach pin [char::pins $cell input] {
         set from [expr {[dict get $preceding $pin] * $vdd}]
