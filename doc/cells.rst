@@ -1597,6 +1597,86 @@ The slowest start of CO rising from A when !B&CI at slow_1p08V_125C, 500 ps
 and 0.5 fF, is 254.7 ps after A&!B&!CI held 2 ns in this run, and the
 characteriser's table gives 257.3 ps at that point, 1% apart.
 
+Slow transistors below 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On slow transistors at the slow corner's supply (ss, 1.08 V) the cell is
+slowest cold, not at 125 C, so its slow_1p08V_125C Liberty does not bound it
+below 125 C. When A = B = 0, X falls through MPx and MPp only to about the
+PMOS threshold, which rises as the temperature falls, and the subthreshold
+current that takes it further falls steeply. MNs hands that level on to sn,
+and the inverters of X and sn read it near their switching points.
+
+The bench fa15_cold (benches/fa15_cold.sp, written by
+benches/fa15_cold.tcl from block/adders4.v) runs six sum arcs of the
+extracted cell. Each edge starts from the operating point of the vector
+before it, with a straight input ramp of slew / 0.6 and 0.5 fF on CO. The
+share of the bar is the delay over the wider of 1.05 times the
+slow_1p08V_125C table entry and the entry plus 2 ps, which is signoff's bar
+on an arc. The same deck holds the cell's adder of block/adders4.v as the
+block's SDC sees it: crow8_buf_1 driving every input port, inputs launched
+0.4 ns after the edge of the 4.5 ns clock, 5 fF on every output port, 1 fF
+of wire on every net, and the outputs read 0.4 ns before the next edge, over
+41 vectors (205 output bits). signoff's spec check runs it at
+slow_1p08V_125C at 125, 25 and -40 C. The figures below are from
+``make fa15-cold`` on the tree of commit f91c868.
+
+.. list-table:: crow8_fa15_1 on ss transistors at 1.08 V against its slow_1p08V_125C table, from ``make fa15-cold``
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Arc, slew and load on S
+     - Table (ps)
+     - 125 C (ps, share)
+     - 25 C (ps, share)
+     - -40 C (ps, share)
+   * - CI to S rising, !A&!B, 0.04 ns, 0.5 fF
+     - 1793.7
+     - 1363.0, 0.72
+     - 5312.1, 2.82
+     - 24765.0, 13.15
+   * - CI to S rising, !A&!B, 0.15 ns, 10 fF
+     - 2155.0
+     - 1701.5, 0.75
+     - 5827.4, 2.58
+     - 25265.6, 11.17
+   * - A to S falling, !B&!CI, 0.04 ns, 0.5 fF
+     - 1140.4
+     - 1141.0, 0.95
+     - 3180.0, 2.66
+     - 8865.4, 7.40
+   * - A to S rising, !B&!CI, 0.04 ns, 0.5 fF
+     - 633.0
+     - 618.5, 0.93
+     - 1596.7, 2.40
+     - 4939.5, 7.43
+   * - B to S falling, !A&!CI, 0.04 ns, 0.5 fF
+     - 1151.5
+     - 1105.4, 0.91
+     - 3045.2, 2.52
+     - 8400.6, 6.95
+   * - B to S rising, !A&!CI, 0.04 ns, 0.5 fF
+     - 651.6
+     - 625.9, 0.93
+     - 1603.3, 2.34
+     - 4944.7, 7.23
+   * - X 2 ns after A falls to 000 (V)
+     -
+     - 0.451
+     - 0.509
+     - 0.540
+   * - Adder bits wrong at the capture (of 205)
+     -
+     - 0
+     - 5
+     - 49
+
+Every arc lies within the bar at 125 C, and every arc is 2.3 to 2.8 times
+the bar at 25 C and 6.9 to 13.1 times at -40 C. The adder gives wrong sums at
+its SDC capture at 25 and -40 C, while OpenSTA on the slow_1p08V_125C Liberty
+gives the routed block 0.537 ns of setup slack (reports/block.md). These rows stand
+in signoff/pending as unmet.
+
 Layout
 ~~~~~~
 

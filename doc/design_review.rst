@@ -701,3 +701,10 @@ Findings of the project's own runs
      - flow/carry_share.tcl in ``make block-report``, reports/block.md
        section Parts of the transmission-gate carry misses, and
        tests/carry_share.test.
+   * - RUN12
+     - On ss transistors at 1.08 V, CI to S of crow8_fa15_1 takes 24.8 ns
+       at -40 C against 1.79 ns in its slow table; its adder fails at
+       capture.
+     - high
+     - None within 15 devices.
+     - Bench fa15_cold.
