@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] .. flow libertyfile.tcl]
+source [file join [file dirname [info script]] .. char logic.tcl]
+source [file join [file dirname [info script]] adders.tcl]
 
 namespace eval cold {
     variable cell crow8_fa15_1
@@ -55,16 +57,6 @@ proc cold::fail {message} {
     return -code error -errorcode {COLD} $message
 }
 
-proc cold::read_text {path} {
-    if {![file readable $path]} {
-        cold::fail "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc cold::number {value} {
     return [format %.6g $value]
 }
@@ -103,23 +95,10 @@ proc cold::spice_node {net} {
     return [regsub -all {\[(\d+)\]} $net {_\1}]
 }
 
-# ports of a subcircuit in a SPICE file
-proc cold::ports {path name} {
-    set text [cold::read_text $path]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $name} {
-            return [lrange $words 2 end]
-        }
-    }
-    cold::fail "$path holds no subcircuit $name"
-}
-
 # the instances of the block's netlist whose names start with the prefix, as {master name pins}
 proc cold::instances {path prefix} {
     set found {}
-    set text [cold::read_text $path]
+    set text [adders::read_text $path]
     foreach line [split $text \n] {
         if {![regexp {^\s*(crow8_\w+)\s+(\w+)\s*\((.*)\);\s*$} $line -> master name body]} {
             continue
@@ -325,7 +304,7 @@ proc cold::deck {block_netlist port_files} {
 
 proc cold::ports_of {master port_files} {
     foreach path $port_files {
-        if {![catch {cold::ports $path $master} ports]} {
+        if {![catch {adders::ports $path $master} ports]} {
             return $ports
         }
     }
@@ -418,14 +397,6 @@ proc cold::liberty_delay {path cell pin related when edge slew load} {
     return $value
 }
 
-proc cold::when {side} {
-    set terms {}
-    dict for {input bit} $side {
-        lappend terms [expr {$bit ? $input : "!$input"}]
-    }
-    return [join $terms &]
-}
-
 # the figures of one run: each arc's delay, its table entry, its share of signoff's bar and the levels
 # of its probed nodes, and the captured adder outputs on the wrong side of half the supply
 proc cold::figures {log liberty vdd} {
@@ -435,7 +406,7 @@ proc cold::figures {log liberty vdd} {
     variable outputs
     variable bar_share
     variable bar_ps
-    set values [cold::values [cold::read_text $log]]
+    set values [cold::values [adders::read_text $log]]
     set figures {}
     dict for {name arc} $arcs {
         set delay [expr {[cold::value $values ${name}_delay] * 1e12}]
@@ -443,7 +414,7 @@ proc cold::figures {log liberty vdd} {
             cold::fail "the run printed ${name}_delay = [dict get $values ${name}_delay], which is no delay"
         }
         set table [expr {1000 * [cold::liberty_delay $liberty $cell $output [dict get $arc pin] \
-            [cold::when [dict get $arc side]] [cold::output_edge $arc] [dict get $arc slew] [dict get $arc load]]}]
+            [char::condition [dict get $arc side]] [cold::output_edge $arc] [dict get $arc slew] [dict get $arc load]]}]
         set bar [expr {max($table * (1 + $bar_share), $table + $bar_ps)}]
         dict set figures ${name}_ps $delay
         dict set figures ${name}_liberty_ps $table

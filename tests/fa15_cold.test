@@ -100,7 +100,7 @@ test cold-liberty-6 {a garbled value, a cut file and a missing file fail} -body 
 } -match glob -result {1 {*has no value at row 1, column 1} 1 1 {*none.lib: no such file}}
 
 test cold-liberty-7 {the when of a side state and the edge of S} -body {
-    list [cold::when {A 0 B 1}] [cold::output_edge {edge rise side {A 0 B 0}}] \
+    list [char::condition {A 0 B 1}] [cold::output_edge {edge rise side {A 0 B 0}}] \
         [cold::output_edge {edge rise side {A 0 B 1}}] [cold::output_edge {edge fall side {B 0 CI 0}}]
 } -result {!A&B rise fall fall}
 
