@@ -30,7 +30,6 @@ namespace eval cold {
     # the fa15 adder of block/adders4.v under its SDC: the driving cell on every input port, launch
     # after the clock edge, capture before the next one, the load on every output port and a wire on
     # every net; seconds and farads
-    variable block_netlist block/adders4.v
     variable prefix fa15_
     variable inputs {a {fa15_a 4} b {fa15_b 4} carry_in {fa15_carry_in 1}}
     variable outputs {fa15_sum[0] fa15_sum[1] fa15_sum[2] fa15_sum[3] fa15_carry_out}
@@ -315,7 +314,7 @@ proc cold::ports_of {master port_files} {
 proc cold::values {text} {
     set values {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value] && ![dict exists $values $name]} {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value] && ![dict exists $values [string tolower $name]]} {
             dict set values [string tolower $name] $value
         }
     }

@@ -160,6 +160,10 @@ test cold-figures-7 {a delay that is no delay fails} -setup small_setup -body {
     cold::figures [run_log negative.log {ci_s_rise -1e-9 ci_s_rise_loaded 2e-9 ci_s_fall 5e-10}] [case small.lib] 1.08
 } -cleanup small_cleanup -returnCodes error -result {the run printed ci_s_rise_delay = -1e-9, which is no delay}
 
+test cold-figures-10 {the first value of a name counts, in any case} -body {
+    cold::values "Ci_S_Rise_Delay = 1e-9\nci_s_rise_delay = 2e-9\nDoing analysis at TEMP = -40.000000"
+} -result {ci_s_rise_delay 1e-9}
+
 test cold-figures-8 {a missing log fails} -body {
     cold::figures [file join [temporaryDirectory] none.log] [case small.lib] 1.08
 } -returnCodes error -match glob -result {cannot read *none.log}
