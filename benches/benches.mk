@@ -53,9 +53,10 @@ build/benches/fa15_cold.sp: benches/fa15_cold.tcl benches/adders.tcl char/logic.
 		--ports build/netlist/crow8_buf_1.spice --out $@
 
 FA15_COLD_RUNS := build/signoff/crow8.sim.fa15_cold/spec/fa15_cold
+FA15_COLD_CELLS := crow8_fa15_1 crow8_buf_1
 
 # the figures of each temperature; signoff sim exits 1 where a row is missed, which signoff/pending lists
-fa15-cold: benches/fa15_cold.sp benches/fa15_cold.tcl benches/adders.tcl char/logic.tcl flow/libertyfile.tcl lib/crow8_slow_1p08V_125C.lib $(BENCH_CELLS:%=build/gds/%.gds) $(BENCH_CELLS:%=build/netlist/%.spice)
+fa15-cold: benches/fa15_cold.sp benches/fa15_cold.tcl benches/adders.tcl char/logic.tcl flow/libertyfile.tcl lib/crow8_slow_1p08V_125C.lib $(FA15_COLD_CELLS:%=build/gds/%.gds) $(FA15_COLD_CELLS:%=build/netlist/%.spice)
 	rm -rf $(FA15_COLD_RUNS)
 	signoff sim signoff/crow8.toml fa15_cold --corner slow_1p08V_125C --at temp=125,25,-40 || echo "signoff sim: a row of the fa15_cold bench is missed"
 	@for temp in 125.0 25.0 -40.0; do \

@@ -11,7 +11,7 @@ On a fresh machine with the tools below, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | builds every view of the library into build/: netlists from the schematics, GDS and LEF from the layouts, the site LEF, the Liberty files of both corners from ngspice characterisation, and the Verilog models |
-| `make check` | runs every step of CI once, in this order, each closing with a `time STEP: N s` line: `layout` (netlists, GDS, LEF), `char` (extraction and characterisation), `views` (Liberty, Verilog, the generated layouts and the adder bench deck), `char-check` (`make char-check` and `make levels`), `tests` (the unit tests, closing with one `N passed, N failed` line), `block` (the routed block, its report and the template deck on every cell, the abutment array and the block), `qa` (the QA kit's netlist checks on the library's and the IHP library's cells and their agreement run), `signoff` (`signoff run signoff/crow8.toml` whole) and `adders` (the adder figures, from the bench runs of that sign-off) |
+| `make check` | runs every step of CI once, in this order, each closing with a `time STEP: N s` line: `layout` (netlists, GDS, LEF), `char` (extraction and characterisation), `views` (Liberty, Verilog, the generated layouts and the decks of the adder bench and of the bench fa15_cold), `char-check` (`make char-check` and `make levels`), `tests` (the unit tests, closing with one `N passed, N failed` line), `block` (the routed block, its report and the template deck on every cell, the abutment array and the block), `qa` (the QA kit's netlist checks on the library's and the IHP library's cells and their agreement run), `signoff` (`signoff run signoff/crow8.toml` whole) and `adders` (the adder figures, from the bench runs of that sign-off) |
 
 `make -j N` shares N cores among the steps. `make char` runs only the characterisation and prints its ngspice time for each corner and for each cell by kind of run, and `make char-check` compares one table point of each cell with a 1 ps run and three pin capacitances with hand sums. `make levels` loads every node of crow8_fatg_1 and crow8_fa15_1 with the QA kit's test current at both corners, reads each weak node 2 ns after an input edge, and prints the weak ones. `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the adder bench deck over the committed ones after a change. `make block` places and routes the block adders4 with OpenROAD-flow-scripts from `$FLOW_HOME`, into build/block/, and `make block-report` writes its figures to reports/block.md, with one routed carry path of each adder simulated in ngspice beside OpenSTA's delay for it, and the parts of the transmission-gate adders' differences that CI's capacitance and CO's slew explain. `make fa15-sizing` (not part of `make check`; about 40 minutes with `FA15_SIZING_JOBS=7` on eight cores, two ngspice runs at a time by default) runs the sizing and topology variants of crow8_fa15_1 in cells/crow8_fa15_1/variants.tcl on its extracted netlist, judges every edge after every preceding vector for a shoulder at the 50% line, and writes reports/fa15_sizing.md. `make template-deck` runs the template deck (doc/qa.rst) on every library cell alone, on the abutment array that qa/rules/abut.py builds and on the routed block, which `make block` must have routed, and `make template-deck-block` runs it on the routed block alone. `make qa` runs qa/qa.tcl, the threshold-drop and body-tie checks, on every library cell into build/qa/qa_verdicts.csv, which signoff holds equal to reports/qa_verdicts.csv, `make bodytie` fails on any bulk off its rail, and `make agreement` proves the threshold-drop verdicts against ngspice on the extracted cells at both corners and writes reports/qa.md. `make qa-cell NETLIST=FILE GDS=FILE LEF=FILE [CELL=NAME] [LIBERTY=FILE]` runs the QA kit on a handed cell: the netlist checks on its netlist (xschem, CDL, or plain SPICE with LIBERTY for the port directions) and the template deck on its GDS and LEF, ending with one verdict line, PASS, FLAGGED or REFUSED. It does not run the kit's DRC and LVS, extraction or timing, which are signoff's. `make qa-kit` runs the netlist checks on every combinational cell of the IHP standard-cell library, from its CDL and from its plain SPICE netlist, and writes build/qa/qa_kit.md, which signoff holds equal to reports/qa_kit.md. `make fa15-cold` runs the bench fa15_cold under `signoff sim` on slow transistors at 1.08 V at 125, 25 and -40 C: six sum arcs of crow8_fa15_1 against its slow_1p08V_125C table entries, and the cell's adder from block/adders4.v, driven, loaded and read at the capture time as the block's SDC says (doc/cells.rst, crow8_fa15_1). `make adders` runs the adder bench under `signoff sim` at both corners, compares one of its delays with OpenSTA and one row's power with a hand sum, and writes reports/adders.md and reports/adders.csv (doc/adders.rst). `make check` does the same from the runs of its own `signoff run`, whose spec check simulates the bench, so the bench is simulated once. `.ci/run` is what CI runs: it installs the distribution's packages that the project uses, sets HOME to an empty folder, runs `make -j N check` on the machine's N cores and prints signoff/pending.
 
