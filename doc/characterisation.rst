@@ -74,6 +74,15 @@ Corners and models
      - 125
      - mos_ss (lv and hv), dio_ss, res_typ, cap_typ, hbt_typ
 
+The corners are meant to cover supplies from 1.08 to 1.32 V and temperatures
+from -40 to 125 C, whose cold end the planned fast_1p32V_m40C reaches.
+crow8_fa15_1 fails inside that range: on slow transistors at 1.08 V its sum
+arcs in the bench fa15_cold take 2.3 to 2.8 times signoff's bar on their
+slow_1p08V_125C table entries at 25 C and 6.9 to 13.1 times at -40 C, and
+its adder gives wrong sums at the block's capture at both temperatures
+(Cells chapter, crow8_fa15_1, section Slow transistors below 125 C), which
+signoff/pending lists until a repair lands.
+
 Every deck loads the kit's corner libraries with ``.lib`` in the order above,
 includes sg13g2_bondpad.lib and sets ``.option seed=1``, ``.temp`` and
 ``.param vdd``. Its .spiceinit sets ``num_threads=1``, ``ng_nomodcheck``,
