@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] .. char logic.tcl]
 source [file join [file dirname [info script]] adders.tcl]
 
 namespace eval cold {
+    # parsed Liberty files by path, so that a run reads each once
+    variable parsed {}
+
     variable cell crow8_fa15_1
     variable liberty lib/crow8_slow_1p08V_125C.lib
 
@@ -31,7 +34,8 @@ namespace eval cold {
     # after the clock edge, capture before the next one, the load on every output port and a wire on
     # every net; seconds and farads
     variable prefix fa15_
-    variable inputs {a {fa15_a 4} b {fa15_b 4} carry_in {fa15_carry_in 1}}
+    # input ports with their widths, in the order of a vector's words
+    variable inputs {fa15_a 4 fa15_b 4 fa15_carry_in 1}
     variable outputs {fa15_sum[0] fa15_sum[1] fa15_sum[2] fa15_sum[3] fa15_carry_out}
     variable driver crow8_buf_1
     variable period 4.5e-9
@@ -244,9 +248,8 @@ proc cold::deck {block_netlist port_files} {
     for {set index 0} {$index < [llength $vectors]} {incr index} {
         lappend launch [expr {$index * $period + $input_delay}]
     }
-    foreach {word facts} $inputs {
-        lassign $facts port width
-        set position [lsearch -exact {a b carry_in} $word]
+    set position 0
+    foreach {port width} $inputs {
         for {set bit 0} {$bit < $width} {incr bit} {
             set net [expr {$width > 1 ? "${port}_$bit" : $port}]
             if {![dict exists $nets $net]} {
@@ -274,6 +277,7 @@ proc cold::deck {block_netlist port_files} {
             lappend lines "v${net}_source ${net}_source 0 [cold::pwl $points]"
             lappend lines "xdrive_$net [join $driver_nodes { }] $driver"
         }
+        incr position
     }
 
     lappend lines "" "* the load on every output port and a wire on every net"
@@ -334,11 +338,15 @@ proc cold::value {values name} {
 
 # the delay of a timing arc of the Liberty file at a grid point of its table, in ns
 proc cold::liberty_delay {path cell pin related when edge slew load} {
-    try {
-        set library [lindex [libertyfile::parse $path] 0]
-    } trap {LIBERTYFILE} {message} {
-        cold::fail $message
+    variable parsed
+    if {![dict exists $parsed $path]} {
+        try {
+            dict set parsed $path [lindex [libertyfile::parse $path] 0]
+        } trap {LIBERTYFILE} {message} {
+            cold::fail $message
+        }
     }
+    set library [dict get $parsed $path]
     set templates {}
     foreach template [libertyfile::groups [lindex $library 3] lu_table_template] {
         set indices {}

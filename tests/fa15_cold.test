@@ -12,6 +12,15 @@ proc case {name} {
     return [file join $::cases $name]
 }
 
+# a copy of a case with one text replaced by another, which must be there
+proc variant {name from old new} {
+    set text [adders::read_text [case $from]]
+    if {[string first $old $text] < 0} {
+        error "$from holds no '$old'"
+    }
+    return [makeFile [string map [list $old $new] $text] $name]
+}
+
 set all_arcs $cold::arcs
 set all_directed $cold::directed
 set all_random $cold::random_count
@@ -86,7 +95,8 @@ test cold-liberty-3 {an arc under a when that the file lacks fails} -body {
 } -returnCodes error -match glob -result {*holds 0 timing arcs from CI to S of crow8_fa15_1 when A&B}
 
 test cold-liberty-4 {two arcs under one when fail} -body {
-    cold::liberty_delay [case twice.lib] crow8_fa15_1 S CI !A&!B rise 0.04 0.0005
+    set twice [variant twice.lib small.lib {when : "!A&B";} {when : "!A&!B";}]
+    cold::liberty_delay $twice crow8_fa15_1 S CI !A&!B rise 0.04 0.0005
 } -returnCodes error -match glob -result {*holds 2 timing arcs from CI to S of crow8_fa15_1 when !A&!B}
 
 test cold-liberty-5 {a table that lacks the edge fails} -body {
@@ -94,8 +104,10 @@ test cold-liberty-5 {a table that lacks the edge fails} -body {
 } -returnCodes error -match glob -result {*holds 0 cell_rise tables from CI to S*}
 
 test cold-liberty-6 {a garbled value, a cut file and a missing file fail} -body {
-    list [catch {cold::liberty_delay [case garbled_value.lib] crow8_fa15_1 S CI !A&!B rise 0.04 0.003} one] $one \
-        [catch {cold::liberty_delay [case cut.lib] crow8_fa15_1 S CI !A&!B rise 0.04 0.003}] \
+    set garbled [variant garbled_value.lib small.lib {"1.7937, 1.8, 1.95"} {"1.7937, x, 1.95"}]
+    set cut [makeFile [string range [adders::read_text [case small.lib]] 0 699] cut.lib]
+    list [catch {cold::liberty_delay $garbled crow8_fa15_1 S CI !A&!B rise 0.04 0.003} one] $one \
+        [catch {cold::liberty_delay $cut crow8_fa15_1 S CI !A&!B rise 0.04 0.003}] \
         [catch {cold::liberty_delay [case none.lib] crow8_fa15_1 S CI !A&!B rise 0.04 0.003} three] $three
 } -match glob -result {1 {*has no value at row 1, column 1} 1 1 {*none.lib: no such file}}
 
@@ -193,15 +205,15 @@ test cold-deck-2 {each arc starts from its vector's operating point and is measu
 } -result {{{va_s_fall_a a_s_fall_a 0 pwl(0 {vdd} 1e-09 {vdd} 1.06667e-09 0)}} {{.meas tran a_s_fall_delay trig v(a_s_fall_a) val={vdd/2} fall=1 targ v(a_s_fall_s) val={vdd/2} fall=1}} {{vci_s_rise_loaded_ci ci_s_rise_loaded_ci 0 pwl(0 0 1e-09 0 1.25e-09 {vdd})}}}
 
 test cold-deck-3 {an unconnected pin fails} -body {
-    cold::deck [case open_pin.v] [list [case ports.spice]]
+    cold::deck [variant open_pin.v block.v {.CO(fa15_carry[2]));} {);}] [list [case ports.spice]]
 } -returnCodes error -result {fa15_bit_1 leaves its pin CO unconnected}
 
 test cold-deck-4 {an output port that no instance drives fails} -body {
-    cold::deck [case no_carry_out.v] [list [case ports.spice]]
+    cold::deck [variant no_carry_out.v block.v {.CO(fa15_carry_out));} {.CO(fa15_carry_last));}] [list [case ports.spice]]
 } -returnCodes error -result {no instance of fa15_ drives the output port fa15_carry_out}
 
 test cold-deck-5 {a connection it cannot read fails} -body {
-    cold::deck [case garbled.v] [list [case ports.spice]]
+    cold::deck [variant garbled.v block.v {.CI(fa15_carry[1]),} {.CI(fa15_carry[1] & x),}] [list [case ports.spice]]
 } -returnCodes error -match glob -result {*garbled.v: cannot read the connections of fa15_bit_1: *}
 
 test cold-deck-6 {a cell that no ports file holds fails} -body {
